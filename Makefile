@@ -1,0 +1,44 @@
+export PDK := ihp-sg13g2
+PYTHON := .venv/bin/python
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := comparator
+
+.PHONY: all venv schematics netlists layouts signoff test pending clean
+
+all: netlists layouts signoff
+
+venv: .venv/.done
+
+.venv/.done: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q -e '.[test]'
+	touch $@
+
+# committed schematics are regenerated from the sizing file
+schematics: venv
+	$(PYTHON) -m nunquant draw $(CELLS)
+
+netlists: schematics $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: design/xschem/%.sch
+	mkdir -p $(HOME)/.xschem build/netlist
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(CURDIR)/build/netlist -N $*.spice $<
+	grep -q '^\.subckt $* ' $@
+
+layouts: venv $(CELLS:%=build/gds/%.gds)
+
+build/gds/comparator.gds: design/sizing.json src/nunquant/topology.py $(wildcard src/nunquant/layout/*.py)
+	$(PYTHON) -m nunquant.layout.comparator
+
+signoff: netlists layouts
+	signoff run signoff/backend.toml
+
+test: venv
+	$(PYTHON) -m pytest -q
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

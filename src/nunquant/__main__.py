@@ -1,0 +1,5 @@
+import sys
+
+from nunquant.cli import main
+
+sys.exit(main())

@@ -1,0 +1,23 @@
+import argparse
+import sys
+
+from nunquant import draw, sim
+
+COMMANDS = {
+    "draw": (draw.main, "write xschem schematics and symbols from design/sizing.json"),
+    "sim": (sim.main, "run a bench deck on the schematic netlists at the specification's corners"),
+}
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(prog="nunquant", description="sizing tool for the delta-sigma back end")
+    parser.add_argument("command", choices=sorted(COMMANDS), help="; ".join(f"{name}: {text}" for name, (_, text) in COMMANDS.items()))
+    parser.add_argument("args", nargs=argparse.REMAINDER)
+    options = parser.parse_args(argv)
+    entry, _ = COMMANDS[options.command]
+    return entry(options.args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

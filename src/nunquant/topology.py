@@ -1,0 +1,75 @@
+"""Transistor topology of the drawn cells.
+
+Sizes live in design/sizing.json; the nets of each device live here, so the
+schematic, the layout and the checks read one description.
+"""
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    group: str
+
+
+def _n(name, drain, gate, source, group):
+    return Device(name, "nmos", drain, gate, source, "vss", group)
+
+
+def _p(name, drain, gate, source, group):
+    return Device(name, "pmos", drain, gate, source, "vdd", group)
+
+
+COMPARATOR_PORTS = ("vdd", "vss", "vip", "vin", "refp", "refn", "ibias", "clk", "q", "qb")
+
+COMPARATOR = (
+    # bias and tails
+    _n("mb", "ibias", "ibias", "vss", "bias"),
+    _n("mta", "ta", "ibias", "vss", "bias"),
+    _n("mtb", "tb", "ibias", "vss", "bias"),
+    # input pairs: a compares vip with refp, b compares refn with vin
+    _n("m1a", "on", "vip", "ta", "pair"),
+    _n("m2a", "op", "refp", "ta", "pair"),
+    _n("m1b", "op", "vin", "tb", "pair"),
+    _n("m2b", "on", "refn", "tb", "pair"),
+    # preamplifier loads
+    _p("mlp", "on", "on", "vdd", "load"),
+    _p("mln", "op", "op", "vdd", "load"),
+    # strongarm latch
+    _n("mc", "tl", "clk", "vss", "latch"),
+    _n("mi1", "x1", "op", "tl", "latch"),
+    _n("mi2", "x2", "on", "tl", "latch"),
+    _n("mn1", "lo1", "lo2", "x1", "latch"),
+    _n("mn2", "lo2", "lo1", "x2", "latch"),
+    _p("mp1", "lo1", "lo2", "vdd", "latch"),
+    _p("mp2", "lo2", "lo1", "vdd", "latch"),
+    _p("mr1", "lo1", "clk", "vdd", "reset"),
+    _p("mr2", "lo2", "clk", "vdd", "reset"),
+    _p("mr3", "x1", "clk", "vdd", "reset"),
+    _p("mr4", "x2", "clk", "vdd", "reset"),
+    # inverters between the latch and the sr latch
+    _p("msp", "s", "lo1", "vdd", "logic"),
+    _n("msn", "s", "lo1", "vss", "logic"),
+    _p("mrp", "r", "lo2", "vdd", "logic"),
+    _n("mrn", "r", "lo2", "vss", "logic"),
+    # sr latch of two nor gates
+    _p("mqp1", "qa", "r", "vdd", "logic"),
+    _p("mqp2", "sq", "sqb", "qa", "logic"),
+    _n("mqn1", "sq", "r", "vss", "logic"),
+    _n("mqn2", "sq", "sqb", "vss", "logic"),
+    _p("mbp1", "qba", "s", "vdd", "logic"),
+    _p("mbp2", "sqb", "sq", "qba", "logic"),
+    _n("mbn1", "sqb", "s", "vss", "logic"),
+    _n("mbn2", "sqb", "sq", "vss", "logic"),
+    # output buffers
+    _p("mop", "q", "sqb", "vdd", "output"),
+    _n("mon", "q", "sqb", "vss", "output"),
+    _p("mobp", "qb", "sq", "vdd", "output"),
+    _n("mobn", "qb", "sq", "vss", "output"),
+)

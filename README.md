@@ -1,0 +1,33 @@
+# nunquant-sizer
+
+nunquant carries the back end of a fourth-order continuous-time delta-sigma modulator on IHP SG13G2 (1.2 V) from its noise transfer function to a signed-off layout. The back end is a 4-bit flash quantizer (15 comparators on an rppd ladder) and the fast-loop sample-and-hold that lets the loop tolerate 1.5 cycles of excess loop delay at 500 MHz. Each step of the tool writes a small committed file that the next step reads, and `make` ends in sign-off.
+
+## Commands
+
+On a fresh machine of the project's kind, from the repository root:
+
+| command | what it does |
+|---|---|
+| `make` | builds the schematics, netlists and layouts from design/sizing.json and runs `signoff run signoff/backend.toml` |
+| `make test` | creates the virtual environment if needed and runs the tests (pytest) |
+
+`bash .ci/run` is what CI runs: it installs what it needs, builds from source, runs `make test` and `signoff run`, prints signoff/pending and the run times.
+
+The machine's `signoff` command is a tool that this project needs; it is not part of the project. It judges DRC, LVS, extraction and the specification rows on the extracted netlists. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every row not yet met and every cell, step, view and fault not yet built.
+
+## Tools
+
+ngspice, xschem, Magic, Netgen, KLayout and `signoff` come with the machine, as does the ihp-sg13g2 kit under `$PDK_ROOT`. The Python packages (numpy, scipy, sympy, pandas, jinja2, spicelib, optuna, klayout, pytest) are installed into `.venv` from PyPI by `make venv`. All of the named packages are served, so none was replaced.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| src/nunquant/ | the package: topology, draw (xschem views), layout generators, ngspice runner |
+| design/ | design/sizing.json and the generated xschem schematics and symbols |
+| benches/ | ngspice decks of the specification rows |
+| signoff/ | backend.toml, the copied limits file and pending |
+| doc/ | cell documents and the design review table |
+| tests/ | pytest |
+
+The limits file signoff/backend.limits.toml is a copy of the project's locked specification, made by `rsync -rl --exclude pending ../shared/lock/ .` and never edited.

@@ -1,0 +1,56 @@
+# Comparator
+
+The comparator is the cell that the flash quantizer repeats fifteen times. A continuous preamplifier with two NMOS input pairs forms the difference between the input and the reference pair, a StrongARM latch decides on it while clk is high, and an SR latch holds the decision through the reset phase. The topology is in src/nunquant/topology.py and the sizes in design/sizing.json, from which `nunquant draw` writes the xschem schematic and symbol and the layout generator draws the cell.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal |
+| vip, vin | input | loop-filter output |
+| refp, refn | input | ladder taps k and 16 - k |
+| ibias | input | 10 uA into a diode-connected NMOS |
+| clk | input | the latch evaluates while clk is high |
+| q, qb | output | q high when vip - vin is above refp - refn |
+
+## Operation
+
+Pair a (m1a, m2a) compares vip with refp and pair b (m1b, m2b) compares vin with refn. Their drains are crossed into one pair of diode-connected PMOS loads, so the differential output current is gm (vip - refp) + gm (refn - vin), which is zero at vip - vin = refp - refn whatever the gm of either pair. Each tail carries 10 uA mirrored from ibias (mb, mta, mtb at equal size).
+
+The StrongARM (mc, mi1, mi2, mn1, mn2, mp1, mp2) evaluates on the rising edge of clk and is precharged by mr1 to mr4 while clk is low. Its outputs lo1 and lo2 drive two inverters, and those drive an SR latch of two NOR gates. The inverters keep the load on lo1 and lo2 equal whatever state the SR latch holds. A first version drove NAND gates directly from lo1 and lo2, and their state-dependent gate capacitance gave several millivolts of hysteresis. Two inverters buffer the latch outputs onto q and qb, each loaded with 10 fF in every bench.
+
+## Sizing by hand
+
+The first sizing is a hand calculation checked by short ngspice runs; the optimiser of the sizing step replaces it later.
+
+**Input pairs.** Comparator 1 has one pair balanced at 0.425 V, and at 0.57 V input common mode its vip sits 30 mV lower still. At ss_cold the kit's NMOS needs about 0.31 V of Vgs at 0.2 uA/um, so each input device is 48 um wide for 5 uA (0.11 uA/um). The channel is 1 um long because the kit's NMOS threshold falls with channel length up to about 1 um (reverse short-channel effect), which buys tail voltage at no current. Pelgrom mismatch with the kit's 3.9 mV um gives 0.56 mV for each input device and 1.13 mV input-referred for the four of them.
+
+**Loads.** The diode loads (8 um / 0.3 um) carry 10 uA each. Their gm (160 uS at tt) is a little above that of one input device (150 uS), so by hand the preamplifier has a differential gain of 0.93. The ac run gives 0.85 and a bandwidth of 500 MHz at tt (`nunquant sim benches/comparator_preamp_ac.sp`), and the input-referred figures below use the hand value. Its job is the exact threshold, the common-mode rejection of the two tails and a low-kickback input, not gain. With the kit's 2.2 mV um for PMOS, the loads add 2.0 mV x gm_p / gm_n = 2.2 mV at the input.
+
+**Latch.** The latch input pair (8 um / 0.2 um) has 3.1 mV of threshold mismatch per device, 4.4 mV for the pair and 4.7 mV referred through the preamplifier gain. The cross-coupled devices add roughly 3 mV more. The sum of squares is 5.3 mV without and 6.1 mV with the cross-coupled devices, below the 8 mV limit. The tail switch (4 um) and the latch devices are sized for a decision in 0.55 ns at 5 mV overdrive at ss_cold, inside the 0.8 ns budget of the high phase.
+
+## Measured on the schematic
+
+Each figure names the command that produced it, run from the repository root after `make netlists`.
+
+| figure | tt | ss_cold | ff_hot | command |
+|---|---|---|---|---|
+| least tail Vds, pair levels 0.425 V to 0.775 V, vcm 0.6 V | 219 mV | 131 mV | 335 mV | `nunquant sim benches/comparator_op.sp --param tap=1,15 --param vcm=0.57,0.6,0.63` |
+| least tail Vds, vcm 0.57 V to 0.63 V | 194 mV | 106 mV | 309 mV | the same |
+| tail Vdsat (PSP vdss) | 135 mV | 108 mV | 176 mV | the same |
+| preamplifier gain, bandwidth, tap 8 | 0.85, 497 MHz | 0.90, 509 MHz | 0.80, 524 MHz | `nunquant sim benches/comparator_preamp_ac.sp --param tap=8` |
+| decision time, 5 mV after a cycle 5 mV on the other side, taps 1, 8 and 15 | 0.30 ns | 0.53 ns | 0.22 ns | `nunquant sim benches/comparator_hold.sp --param tap=1,8,15` |
+| input hold time after the edge, full-scale reversal | under 4 ps | under 4 ps | under 4 ps | the same |
+| offset sigma, 40 samples, taps 1, 8 and 15 | 5.1 mV | | | `signoff sim signoff/backend.toml comparator_offset --corner tt --schematic` |
+
+The tail Vds stays above 100 mV at every corner and common mode, but Vds minus Vdsat at ss_cold is only 0 mV to 25 mV at the low pair level: the tail of the low pair leaves saturation by a few millivolts and its current falls from 9.2 uA to about 8 uA. The threshold does not move with it, because both pairs are balanced at the threshold. Whether the margin must be counted above Vdsat is open (see the pending list).
+
+The hold time is short because the preamplifier's own delay keeps the latch input still for a while after the comparator's input has moved. The same delay is the cell's main weakness: after a cycle 200 mV below the threshold, the tail node of the pair whose gate fell must slew down on its 10 uA, and the preamplifier output is still on the wrong side at the next edge, 1.45 ns after the input crossed. A 5 mV decision after a 205 mV step is therefore lost at every corner (`nunquant sim benches/comparator_hold.sp --param before=-0.2` prints no figure), and the comparator has memory of the previous sample for large steps. The row clock_to_code uses 5 mV steps and does not see it. The case stays in the tests as a listed miss and on the pending list.
+
+## Signed off on the layout
+
+`make` runs `signoff run signoff/backend.toml`, which checks DRC and LVS of build/gds/comparator.gds against the xschem netlist, extracts it and runs the comparator_offset bench at taps 1, 8 and 15 with 40 mismatch samples each on the extracted netlist.
+
+## Offset bench
+
+benches/comparator_offset.sp biases the comparator as at tap k (refp = 0.6 V + (k - 8) x 25 mV, refn = 0.6 V - (k - 8) x 25 mV) and searches the trip point of vip - vin around (k - 8) x 50 mV. Each step is a transient of two clock cycles from a fresh operating point, and the decision of the second cycle is read from q. The search first checks that q is low at -64 mV and high at +64 mV and prints no figure otherwise, so a comparator that never decides cannot pass with a steady reading. Eight halving steps then leave 0.5 mV of resolution. The deck has no noise source, so a rerun of a sample repeats its figure.
