@@ -14,7 +14,7 @@ def at_root(monkeypatch):
     monkeypatch.setenv("PDK", "ihp-sg13g2")
 
 
-def xschem_netlist(schematic, out_dir, name):
+def xschem_netlist(schematic, out_dir, name, library=None):
     """Netlist one schematic as the Makefile does; a missing xschem fails the calling test."""
     if shutil.which("xschem") is None:
         pytest.fail("xschem is not on PATH")
@@ -22,7 +22,8 @@ def xschem_netlist(schematic, out_dir, name):
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     rc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/xschem/xschemrc"
     subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc),
-                    "--tcl", "set top_is_subckt 1; set undo_type memory",
+                    "--tcl", "set top_is_subckt 1; set undo_type memory"
+                    + (f"; append XSCHEM_LIBRARY_PATH :{Path(library).resolve()}" if library else ""),
                     "-o", str(Path(out_dir).resolve()), "-N", name, str(schematic)],
                    check=True, capture_output=True)
     return Path(out_dir) / name

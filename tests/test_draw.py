@@ -1,5 +1,6 @@
 import json
 import re
+import shutil
 
 import pytest
 
@@ -69,3 +70,19 @@ def test_garbled_and_missing_sizing_files_are_refused(tmp_path, capsys):
 def test_unknown_cell_is_refused(tmp_path):
     with pytest.raises(SystemExit):
         draw.main(["--out", str(tmp_path), "nonesuch"])
+
+
+def test_symbol_pins_follow_the_port_order(tmp_path):
+    bench = tmp_path / "bench.sch"
+    pins, _ = draw.symbol_pins(topology.COMPARATOR_PORTS)
+    labels = "".join(f"C {{iopin.sym}} {pin['x']} {pin['y']} 0 0 {{name=l{index} lab=n_{pin['name']}}}\n"
+                     for index, pin in enumerate(pins))
+    bench.write_text("v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+                     "C {comparator.sym} 0 0 0 0 {name=x1}\n" + labels)
+    for suffix in ("sym", "sch"):
+        shutil.copy(f"design/xschem/comparator.{suffix}", tmp_path / f"comparator.{suffix}")
+    netlist = xschem_netlist(bench, tmp_path, "bench.spice", library=tmp_path).read_text()
+    instance = next(line for line in netlist.splitlines() if line.startswith("x1 "))
+    assert instance.split()[1:] == [f"n_{name}" for name in topology.COMPARATOR_PORTS] + ["comparator"]
+    expanded = next(line for line in netlist.splitlines() if line.startswith(".subckt comparator "))
+    assert tuple(expanded.split()[2:]) == topology.COMPARATOR_PORTS

@@ -24,11 +24,13 @@ def main(argv=None):
     parser.add_argument("--netlist", action="append", default=None,
                         help="cell netlist (default build/netlist/comparator.spice)")
     parser.add_argument("--corner", action="append", default=None, help="corner of the specification (default all)")
+    parser.add_argument("--corners-file", default=str(spice.LIMITS),
+                        help="TOML file with [[corner]] entries (default the locked limits)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE[,VALUE...], every combination runs")
     parser.add_argument("--work", default="build/sim")
     args = parser.parse_args(argv)
     try:
-        corners = spice.corners()
+        corners = spice.corners(args.corners_file)
         names = args.corner or list(corners)
         unknown = [name for name in names if name not in corners]
         if unknown:

@@ -43,6 +43,8 @@ Each figure names the command that produced it, run from the repository root aft
 | input hold time after the edge, full-scale reversal | under 4 ps | under 4 ps | under 4 ps | the same |
 | offset sigma, 40 samples, taps 1, 8 and 15 | 5.1 mV | | | `signoff sim signoff/backend.toml comparator_offset --corner tt --schematic` |
 
+The corners outside CI (design/crossings.toml: ss_hot, ff_cold, ff at 125 C and 1.14 V, sf, fs, and ss and ff with res and cap skewed against them) give decision times from 0.21 ns (ff_cold) to 0.53 ns (ss with bcs) and a least tail Vds of 106 mV (ss with bcs), with `nunquant sim benches/comparator_hold.sp --corners-file design/crossings.toml --param tap=1,8,15` and the same for benches/comparator_op.sp at tap 1 and vcm 0.57 V. The comparator has no resistor or capacitor of the kit, so the skewed res and cap corners differ from their MOS corners only after extraction.
+
 The tail Vds stays above 100 mV at every corner and common mode, but Vds minus Vdsat at ss_cold is only 0 mV to 25 mV at the low pair level: the tail of the low pair leaves saturation by a few millivolts and its current falls from 9.2 uA to about 8 uA. The threshold does not move with it, because both pairs are balanced at the threshold. Whether the margin must be counted above Vdsat is open (see the pending list).
 
 The hold time is short because the preamplifier's own delay keeps the latch input still for a while after the comparator's input has moved. The same delay is the cell's main weakness: after a cycle 200 mV below the threshold, the tail node of the pair whose gate fell must slew down on its 10 uA, and the preamplifier output is still on the wrong side at the next edge, 1.45 ns after the input crossed. A 5 mV decision after a 205 mV step is therefore lost at every corner (`nunquant sim benches/comparator_hold.sp --param before=-0.2` prints no figure), and the comparator has memory of the previous sample for large steps. The row clock_to_code uses 5 mV steps and does not see it. The case stays in the tests as a listed miss and on the pending list.
