@@ -30,15 +30,15 @@ let lo=-span
 let hi=span
 alterparam vd=$&lo
 reset
-tran 10p 4.4n
-meas tran qend find v(q) at=4.4n
+tran 10p 2.4n
+meas tran qend find v(q) at=2.4n
 let qlow=qend
 alterparam vd=$&hi
 reset
-tran 10p 4.4n
-meas tran qend find v(q) at=4.4n
+tran 10p 2.4n
+meas tran qend find v(q) at=2.4n
 let qhigh=qend
-meas tran refp_v find v(refp) at=4.4n
+meas tran refp_v find v(refp) at=2.4n
 let half=0.5*v(vdd)[0]
 if qlow < half
   if qhigh > half
@@ -46,8 +46,8 @@ if qlow < half
       let mid=(lo+hi)/2
       alterparam vd=$&mid
       reset
-      tran 10p 4.4n
-      meas tran qend find v(q) at=4.4n
+      tran 10p 2.4n
+      meas tran qend find v(q) at=2.4n
       let qmid=qend
       if qmid > half
         let hi=mid

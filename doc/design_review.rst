@@ -51,7 +51,7 @@ Comparator
      - Covered by
      - Status
    * - C-1
-     - After a cycle 100 mV or more below the threshold, a 5 mV decision at the next edge is lost at every corner, because the preamplifier (500 MHz bandwidth) is still on the wrong side. The comparator remembers the previous sample for large steps, and no row of the specification sees it.
+     - After a cycle 100 mV or more below the threshold, a 5 mV decision at the next edge is lost at every corner, because the preamplifier (420 MHz bandwidth on the schematic, 270 MHz after extraction) is still on the wrong side. The comparator remembers the previous sample for large steps, and no row of the specification sees it.
      - The comparator must decide 5 mV correctly after a full-scale step within one cycle.
      - tests/test_comparator_timing.py (listed miss); `nunquant sim benches/comparator_hold.sp --param before=-0.2`.
      - Open, listed.
@@ -64,4 +64,14 @@ Comparator
      - An SR latch of NAND gates driven straight from the StrongARM outputs loaded them according to its state, and the first comparator decided 6 mV the wrong way.
      - Inverters between the StrongARM and the SR latch keep the latch outputs equally loaded.
      - benches/comparator_hold.sp decides 5 mV after a cycle 5 mV on the other side (tests/test_comparator_timing.py).
+     - Fixed.
+   * - C-4
+     - The offset bench read the second of two decisions at one input. The kickback of the first decision pulled the second towards the opposite result, and the schematic's offset sigma read low for a latch whose single decisions gave more than the 8 mV limit.
+     - The offset bench reads one decision from a fresh operating point; the latch was enlarged until the single-decision sigma met the limit with margin.
+     - tests/test_comparator_offset.py; `nunquant offset-budget`, whose sum of squares (5.9 mV) agrees with the 40-sample figure (5.8 mV) on the schematic.
+     - Fixed.
+   * - C-5
+     - The first layout loaded lo2 with 2.1 fF more than lo1, and the extracted comparator tripped 23 mV (tt) to 50 mV (ff_hot) off without any mismatch. The sigma row cannot see a mean offset.
+     - The latch is drawn as a mirror image with its output tracks crossed at the centre. An own row of the sign-off configuration, offset_systematic, holds the trip point without mismatch within 2.5 mV at taps 1, 8 and 15 at every corner.
+     - offset_systematic in `signoff run`.
      - Fixed.

@@ -10,7 +10,8 @@ from nunquant.topology import COMPARATOR_PORTS
 
 ROOT = Path(__file__).resolve().parents[1]
 
-AREA_LIMIT = 700.0
+# fifteen comparators at this size leave 3750 um2 of the 15000 um2 for the ladder, clock buffer and S/H
+AREA_LIMIT = 750.0
 
 METALS = {8: "metal1", 10: "metal2", 30: "metal3", 50: "metal4"}
 TEXT = 25

@@ -110,7 +110,9 @@ def run_deck(deck, netlists, corner, workdir, params=None):
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(model_dir() / ".spiceinit", workdir / ".spiceinit")
+    # the kit's start-up file, and one thread for each run
+    init = (model_dir() / ".spiceinit").read_text()
+    (workdir / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
     (workdir / "run.sp").write_text(compose(deck.read_text(), netlists, corner, params))
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, capture_output=True, text=True, env=environment)

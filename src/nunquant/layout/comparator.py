@@ -17,6 +17,7 @@ PSD_TO_NTAP = 0.03
 POLY_SPACE = 0.18
 POLY_TO_ACTIV = 0.07
 METAL1_SPACE = 0.18
+METAL_SPACE = 0.21
 NWELL_TO_NDIFF = 0.31
 NWELL_TO_NTAP = 0.24
 
@@ -27,6 +28,8 @@ LOAD_GAP = 0.6
 COLUMN_PITCH = 1.05
 TRACK_PITCH = 0.46
 BRIDGE_VIA = 0.25
+CROSSING = 0.5
+BALANCE_STRAP = 0.6
 STRAP_INSET = 0.45
 RISER_PITCH = 0.5
 GATE_PAD = 0.21
@@ -53,10 +56,11 @@ PAIR_ROWS = (("m1a", "m2a"), ("m1b", "m2b"))
 
 # logic columns from the centre outwards, nmos under pmos
 LEFT_COLUMNS = (("msn", "msp"), ("mbn1", "mbp1"), ("mbn2", "mbp2"), ("mon", "mop"))
-RIGHT_COLUMNS = (("mrn", "mrp"), ("mqn2", "mqp2"), ("mqn1", "mqp1"), ("mobn", "mobp"))
+RIGHT_COLUMNS = (("mrn", "mrp"), ("mqn1", "mqp1"), ("mqn2", "mqp2"), ("mobn", "mobp"))
 CROSS_COLUMNS = (("mn1", "mp1"), ("mn2", "mp2"))
 
-TRACKS = (("s", "r"), ("lo1",), ("lo2",), ("sqb",), ("sq",))
+# metal3 tracks from the pmos row up, each as (left half, right half). A net on two levels crosses at the centre line.
+TRACKS = (("lo1", "lo2"), ("lo2", "lo1"), ("s", "r"), ("sqb", "sq"), ("sq", "sqb"))
 
 
 def read_sizes(root):
@@ -205,25 +209,30 @@ class Comparator:
 
         # metal3 tracks over the pmos row
         self.tracks = {}
+        self.track_nets = {net for nets in TRACKS for net in nets}
         for index, nets in enumerate(TRACKS):
-            for net in nets:
-                self.tracks[net] = rows["pmos"] + FIRST_TRACK + index * TRACK_PITCH
+            level = rows["pmos"] + FIRST_TRACK + index * TRACK_PITCH
+            for side, net in zip((-1, 1), nets):
+                self.tracks[(net, side)] = level
         self.track_points = {}
 
-    def place(self, part, centre, level, edge, rotation=None):
+    def place(self, part, centre, level, edge, rotation=None, mirror=False):
         transistor = self.transistor(part)
         if rotation is None:
             # pmos are mirrored so that their gate contacts face the nmos below
             rotation = db.DTrans.M0 if self.parts[part].kind == "pmos" else db.DTrans.R0
-        turned = db.DTrans(rotation) * transistor.activ
+        rotation = db.DTrans(rotation)
+        if mirror:
+            rotation = db.DTrans(db.DTrans.M90) * rotation
+        turned = rotation * transistor.activ
         dy = level - (turned.bottom if edge == "bottom" else turned.top)
         trans = db.DTrans(rotation, db.DVector(centre - turned.center().x, dy))
         self.canvas.top.insert(db.DCellInstArray(transistor.cell.cell_index(), trans))
         self.placed[part] = Placed(transistor, trans)
 
-    def place_pair(self, left, right, offset, level, edge, rotation=None):
+    def place_pair(self, left, right, offset, level, edge, rotation=None, mirror=False):
         self.place(left, -offset, level, edge, rotation)
-        self.place(right, offset, level, edge, rotation)
+        self.place(right, offset, level, edge, rotation, mirror)
 
     def place_devices(self):
         rows = self.rows
@@ -241,22 +250,21 @@ class Comparator:
             self.place_pair(*halves(inner), inner_offset, level, "bottom")
             self.place_pair(*halves(outer), outer_offset, level, "bottom")
 
-        # strongarm
+        # strongarm, the right half a mirror image of the left
         self.place("mc", 0, rows["latch"], "top")
         inputs = self.width("mc") / 2 + DEVICE_GAP + self.width("mi1") / 2
-        self.place_pair("mi1", "mi2", inputs, rows["latch"], "top")
+        self.place_pair("mi1", "mi2", inputs, rows["latch"], "top", mirror=True)
         cross = inputs + self.width("mi1") / 2 + DEVICE_GAP + self.width("mn1") / 2
-        self.place_pair("mn1", "mn2", cross, rows["latch"], "top")
-        self.place_pair("mp1", "mp2", cross, rows["pmos"], "bottom")
+        self.place_pair("mn1", "mn2", cross, rows["latch"], "top", mirror=True)
+        self.place_pair("mp1", "mp2", cross, rows["pmos"], "bottom", mirror=True)
         inner = CENTRE_GAP / 2 + self.width("mr3") / 2
         outer = inner + self.width("mr3") / 2 + DEVICE_GAP + self.width("mr1") / 2
-        self.place_pair("mr3", "mr4", inner, rows["pmos"], "bottom")
-        self.place_pair("mr1", "mr2", outer, rows["pmos"], "bottom")
+        self.place_pair("mr3", "mr4", inner, rows["pmos"], "bottom", mirror=True)
+        self.place_pair("mr1", "mr2", outer, rows["pmos"], "bottom", mirror=True)
 
         # loads on their side beside the latch, gate contacts towards it
         load = cross + self.width("mp1") / 2 + LOAD_GAP + self.height("mln") / 2
-        self.place("mln", -load, rows["pmos"], "bottom", db.DTrans.R270)
-        self.place("mlp", load, rows["pmos"], "bottom", db.DTrans.R90)
+        self.place_pair("mln", "mlp", load, rows["pmos"], "bottom", db.DTrans.R270, mirror=True)
 
         # gate columns
         first = load + self.height("mln") / 2 + DEVICE_GAP + self.width("msp") / 2
@@ -264,8 +272,8 @@ class Comparator:
         for index, (left, right) in enumerate(zip(LEFT_COLUMNS, RIGHT_COLUMNS)):
             offset = first + index * COLUMN_PITCH
             for side, (nmos, pmos) in ((-1, left), (1, right)):
-                self.place(nmos, side * offset, rows["latch"], "top")
-                self.place(pmos, side * offset, rows["pmos"], "bottom")
+                self.place(nmos, side * offset, rows["latch"], "top", mirror=side > 0)
+                self.place(pmos, side * offset, rows["pmos"], "bottom", mirror=side > 0)
                 self.columns[(nmos, pmos)] = side * offset
 
     # wiring helpers
@@ -300,17 +308,48 @@ class Comparator:
         else:
             self.canvas.rect("metal1", strip.left, strip.top, strip.right, level)
 
+    def track(self, net, x):
+        return self.tracks[(net, 1 if x > 0 else -1)]
+
     def to_track(self, net, x, start):
-        level = self.tracks[net]
+        level = self.track(net, x)
         self.canvas.vwire("metal2", x, min(start, level), max(start, level))
         self.track_points.setdefault(net, []).append(x)
 
     def draw_tracks(self):
+        canvas = self.canvas
         for net, xs in self.track_points.items():
-            level = self.tracks[net]
             for x in xs:
-                self.canvas.via(x, level, "metal2", "metal3")
-            self.canvas.hwire("metal3", level, min(xs), max(xs))
+                canvas.via(x, self.track(net, x), "metal2", "metal3")
+            left = self.tracks.get((net, -1))
+            right = self.tracks.get((net, 1))
+            if left is None or right is None:
+                canvas.hwire("metal3", left or right, min(xs), max(xs))
+            elif left < right:
+                self.bridge(left, right, min(xs), max(xs))
+            else:
+                self.jog(left, right, min(xs), max(xs))
+
+    def bridge(self, low, high, first, last):
+        # the net that rises to the right passes over its partner on metal4
+        canvas = self.canvas
+        canvas.hwire("metal3", low, first, -CROSSING)
+        canvas.hwire("metal3", high, CROSSING, last)
+        canvas.via(-CROSSING, low, "metal3", "metal4")
+        canvas.via(CROSSING, high, "metal3", "metal4")
+        canvas.hwire("metal4", low, -CROSSING, CROSSING + 0.1)
+        canvas.vwire("metal4", CROSSING, low, high)
+
+    def jog(self, high, low, first, last):
+        # the net that falls to the right steps down on metal3 under the bridge. It also carries a short
+        # metal4 strap on its own track, sized so that both nets of the crossing extract the same capacitance.
+        canvas = self.canvas
+        canvas.hwire("metal3", high, first, 0.1)
+        canvas.vwire("metal3", 0, low - 0.1, high + 0.1)
+        canvas.hwire("metal3", low, -0.1, last)
+        start = CROSSING + VIA_PAD + METAL_SPACE
+        canvas.via(start, low, "metal3", "metal4")
+        canvas.hwire("metal4", low, start, start + BALANCE_STRAP)
 
     def straps(self, part):
         """Metal2 strap columns of a device on its side: drains near the gate contact, sources away from it."""
@@ -528,10 +567,13 @@ class Comparator:
             pfet = placed[pmos]
             centre = nfet.activ.center().x
 
-            # gate bridge and its way up to the track
-            right = centre + nfet.activ.width() / 2 - 0.01
-            canvas.rect("metal1", min(nfet.gate.left, pfet.gate.left), nfet.gate.bottom, right, pfet.gate.top)
-            x = centre + BRIDGE_VIA
+            # gate bridge and its way up to the track, on the side towards the centre
+            inward = -1 if centre > 0 else 1
+            edge = centre + inward * (nfet.activ.width() / 2 - 0.01)
+            left = min(nfet.gate.left, pfet.gate.left, edge)
+            right = max(nfet.gate.right, pfet.gate.right, edge)
+            canvas.rect("metal1", left, nfet.gate.bottom, right, pfet.gate.top)
+            x = centre + inward * BRIDGE_VIA
             canvas.via(x, rows["bridge"], "metal1", "metal2")
             self.to_track(self.topology[nmos].gate, x, rows["bridge"])
 
@@ -547,7 +589,7 @@ class Comparator:
                 self.strip_via(upper, y=y_high)
                 x = lower.center().x
                 canvas.vwire("metal2", x, y_low, y_high)
-                if net in self.tracks:
+                if net in self.track_nets:
                     self.to_track(net, x, y_low)
                 else:
                     self.outputs[net] = canvas.rect("metal2", x - 0.1, y_low, x + 0.1, y_high)

@@ -66,6 +66,7 @@ class Placed:
         self.transistor = transistor
         self.trans = trans
         self.turned = trans.angle % 2 == 1
+        self.flipped = (trans * db.DPoint(1, 0)).x < (trans * db.DPoint(0, 0)).x
 
     @property
     def activ(self):
@@ -77,9 +78,11 @@ class Placed:
 
     @property
     def strips(self):
-        """Source and drain strips in the order of the fingers, drain first."""
+        """Source and drain strips in the order of the fingers, drain first (from the right when flipped)."""
         boxes = [self.trans * box for box in self.transistor.strips]
-        return sorted(boxes, key=lambda box: box.bottom if self.turned else box.left)
+        if self.turned:
+            return sorted(boxes, key=lambda box: box.bottom)
+        return sorted(boxes, key=lambda box: -box.right if self.flipped else box.left)
 
     @property
     def drains(self):

@@ -15,6 +15,16 @@ On a fresh machine of the project's kind, from the repository root:
 
 The machine's `signoff` command is a tool that this project needs; it is not part of the project. It judges DRC, LVS, extraction and the specification rows on the extracted netlists. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every row not yet met and every cell, step, view and fault not yet built.
 
+## The tool
+
+| command | what it does |
+|---|---|
+| `nunquant draw` | writes the xschem schematic and symbol of each drawn cell from design/sizing.json; bad sizing input is refused before anything is written |
+| `nunquant sim DECK` | runs a bench deck on the schematic netlist (or `--netlist`) at the specification's corners or those of `--corners-file`, for every combination of `--param` values |
+| `nunquant offset-budget` | the input-referred offset share of each comparator device's threshold mismatch, from the kit's Pelgrom coefficients and the offset bench |
+
+The layout generator runs as `python -m nunquant.layout.comparator` and writes build/gds/comparator.gds. The loop, budget, device characterisation, optimiser and views steps are not built yet (signoff/pending).
+
 ## Tools
 
 ngspice, xschem, Magic, Netgen, KLayout and `signoff` come with the machine, as does the ihp-sg13g2 kit under `$PDK_ROOT`. The Python packages (numpy, scipy, sympy, pandas, jinja2, spicelib, optuna, klayout, pytest) are installed into `.venv` from PyPI by `make venv`. All of the named packages are served, so none was replaced.

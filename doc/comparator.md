@@ -27,32 +27,62 @@ The first sizing is a hand calculation checked by short ngspice runs; the optimi
 
 **Loads.** The diode loads (8 um / 0.3 um) carry 10 uA each. Their gm (160 uS at tt) is a little above that of one input device (150 uS), so by hand the preamplifier has a differential gain of 0.93. The ac run gives 0.85 and a bandwidth of 500 MHz at tt (`nunquant sim benches/comparator_preamp_ac.sp`), and the input-referred figures below use the hand value. Its job is the exact threshold, the common-mode rejection of the two tails and a low-kickback input, not gain. With the kit's 2.2 mV um for PMOS, the loads add 2.0 mV x gm_p / gm_n = 2.2 mV at the input.
 
-**Latch.** The latch input pair (8 um / 0.2 um) has 3.1 mV of threshold mismatch per device, 4.4 mV for the pair and 4.7 mV referred through the preamplifier gain. The cross-coupled devices add roughly 3 mV more. The sum of squares is 5.3 mV without and 6.1 mV with the cross-coupled devices, below the 8 mV limit. The tail switch (4 um) and the latch devices are sized for a decision in 0.55 ns at 5 mV overdrive at ss_cold, inside the 0.8 ns budget of the high phase.
+**Latch.** The latch input pair (16 um / 0.2 um) has 2.2 mV of threshold mismatch per device, 3.1 mV for the pair and 3.3 mV referred through the preamplifier gain. The cross-coupled NMOS (4 um / 0.2 um) have 4.4 mV per device, and their share at the input depends on the regeneration, so it is taken from simulation.
 
-## Measured on the schematic
+`nunquant offset-budget` shifts the threshold of each device in turn by four of its sigmas and reads the trip point with the offset bench. At tt and tap 8 it gives these input-referred shares:
 
-Each figure names the command that produced it, run from the repository root after `make netlists`.
+| devices | sigma per device | trip-point shift per mV of threshold | share of the pair |
+|---|---|---|---|
+| mi1, mi2 (latch input) | 2.18 mV | 1.3 | 4.0 mV |
+| mn1, mn2 (latch, cross-coupled NMOS) | 4.36 mV | 0.53 | 3.3 mV |
+| mlp, mln (loads) | 1.42 mV | 1.2 | 2.4 mV |
+| m1a, m2a, m1b, m2b (input pairs) | 0.56 mV | 1.0 | 1.1 mV for all four |
+| mp1, mp2 (latch, cross-coupled PMOS) | 4.31 mV | 0.16 | 1.0 mV |
 
-| figure | tt | ss_cold | ff_hot | command |
-|---|---|---|---|---|
-| least tail Vds, pair levels 0.425 V to 0.775 V, vcm 0.6 V | 219 mV | 131 mV | 335 mV | `nunquant sim benches/comparator_op.sp --param tap=1,15 --param vcm=0.57,0.6,0.63` |
-| least tail Vds, vcm 0.57 V to 0.63 V | 194 mV | 106 mV | 309 mV | the same |
-| tail Vdsat (PSP vdss) | 135 mV | 108 mV | 176 mV | the same |
-| preamplifier gain, bandwidth, tap 8 | 0.85, 497 MHz | 0.90, 509 MHz | 0.80, 524 MHz | `nunquant sim benches/comparator_preamp_ac.sp --param tap=8` |
-| decision time, 5 mV after a cycle 5 mV on the other side, taps 1, 8 and 15 | 0.30 ns | 0.53 ns | 0.22 ns | `nunquant sim benches/comparator_hold.sp --param tap=1,8,15` |
-| input hold time after the edge, full-scale reversal | under 4 ps | under 4 ps | under 4 ps | the same |
-| offset sigma, 40 samples, taps 1, 8 and 15 | 5.1 mV | | | `signoff sim signoff/backend.toml comparator_offset --corner tt --schematic` |
+The other devices add less than 0.2 mV each, and the sum of squares is 5.9 mV, against 5.8 mV from 40 mismatch samples of the same schematic in `signoff sim`. An input device moves the trip point one for one, as the balance of the two pairs requires (tests/test_mismatch.py holds this at 8 mV). A first latch of 8 um / 0.2 um input devices and 2 um / 0.13 um cross-coupled NMOS left too little margin to the 8 mV limit and was enlarged. The tail switch (4 um) and the latch devices are sized for a decision in 0.5 ns at 5 mV overdrive at ss_cold, inside the 0.8 ns budget of the high phase.
 
-The corners outside CI (design/crossings.toml: ss_hot, ff_cold, ff at 125 C and 1.14 V, sf, fs, and ss and ff with res and cap skewed against them) give decision times from 0.21 ns (ff_cold) to 0.53 ns (ss with bcs) and a least tail Vds of 106 mV (ss with bcs), with `nunquant sim benches/comparator_hold.sp --corners-file design/crossings.toml --param tap=1,8,15` and the same for benches/comparator_op.sp at tap 1 and vcm 0.57 V. The comparator has no resistor or capacitor of the kit, so the skewed res and cap corners differ from their MOS corners only after extraction.
+## Measured figures
+
+Each figure names the command that produced it, run from the repository root after `make netlists layouts`. The extracted netlist is build/extracted/comparator.spice, written by `signoff extract signoff/backend.toml comparator`; a command run on it carries `--netlist build/extracted/comparator.spice`.
+
+| figure | netlist | tt | ss_cold | ff_hot | command |
+|---|---|---|---|---|---|
+| least tail Vds, pair levels 0.425 V to 0.775 V, vcm 0.6 V | schematic | 219 mV | 131 mV | 335 mV | `nunquant sim benches/comparator_op.sp --param tap=1,15 --param vcm=0.57,0.6,0.63` |
+| least tail Vds, vcm 0.57 V to 0.63 V | schematic | 194 mV | 106 mV | 309 mV | the same |
+| tail Vdsat (PSP vdss) | schematic | 135 mV | 108 mV | 176 mV | the same |
+| preamplifier gain, tap 8 | both | 0.85 | 0.90 | 0.80 | `nunquant sim benches/comparator_preamp_ac.sp --param tap=8` |
+| preamplifier bandwidth, tap 8 | schematic | 419 MHz | 435 MHz | 421 MHz | the same |
+| preamplifier bandwidth, tap 8 | extracted | 269 MHz | 281 MHz | 260 MHz | the same |
+| decision time, 5 mV after a cycle 5 mV on the other side, taps 1, 8 and 15 | schematic | 0.29 ns | 0.50 ns | 0.23 ns | `nunquant sim benches/comparator_hold.sp --param tap=1,8,15` |
+| the same | extracted | 0.39 ns | 0.64 ns | 0.31 ns | the same |
+| input hold time after the edge, full-scale reversal | both | under 4 ps | under 4 ps | under 4 ps | the same |
+| offset sigma, 40 samples, taps 1, 8 and 15 | schematic | 5.8 mV | | | `signoff sim signoff/backend.toml comparator_offset --corner tt --schematic` |
+| offset sigma, 40 samples, taps 1, 8 and 15 | extracted | 4.4 mV to 4.5 mV | | | `signoff run signoff/backend.toml` |
+| offset without mismatch, taps 1, 8 and 15 | extracted | 0.75 mV | 0.25 mV to 0.75 mV | 0.75 mV | the same |
+| bounding box | layout | 731.7 um2 | | | the same |
+
+The extracted sigma is lower than the schematic's because the kit's mismatch model draws its length and width deviations once for each instance, whatever its size, and the extracted netlist has one instance for each finger, as the layout has. The schematic figure is the more pessimistic of the two.
+
+The corners outside CI (design/crossings.toml: ss_hot, ff_cold, ff at 125 C and 1.14 V, sf, fs, and ss and ff with res and cap skewed against them) give decision times from 0.21 ns (ff_cold) to 0.50 ns (ss with bcs) and a least tail Vds of 106 mV (ss with bcs), with `nunquant sim benches/comparator_hold.sp --corners-file design/crossings.toml --param tap=8` and the same for benches/comparator_op.sp at tap 1 and vcm 0.57 V. The comparator has no resistor or capacitor of the kit, so the skewed res and cap corners differ from their MOS corners only after extraction.
 
 The tail Vds stays above 100 mV at every corner and common mode, but Vds minus Vdsat at ss_cold is only 0 mV to 25 mV at the low pair level: the tail of the low pair leaves saturation by a few millivolts and its current falls from 9.2 uA to about 8 uA. The threshold does not move with it, because both pairs are balanced at the threshold. Whether the margin must be counted above Vdsat is open (see the pending list).
 
 The hold time is short because the preamplifier's own delay keeps the latch input still for a while after the comparator's input has moved. The same delay is the cell's main weakness: after a cycle 200 mV below the threshold, the tail node of the pair whose gate fell must slew down on its 10 uA, and the preamplifier output is still on the wrong side at the next edge, 1.45 ns after the input crossed. A 5 mV decision after a 205 mV step is therefore lost at every corner (`nunquant sim benches/comparator_hold.sp --param before=-0.2` prints no figure), and the comparator has memory of the previous sample for large steps. The row clock_to_code uses 5 mV steps and does not see it. The case stays in the tests as a listed miss and on the pending list.
 
-## Signed off on the layout
+## Layout
 
-`make` runs `signoff run signoff/backend.toml`, which checks DRC and LVS of build/gds/comparator.gds against the xschem netlist, extracts it and runs the comparator_offset bench at taps 1, 8 and 15 with 40 mismatch samples each on the extracted netlist.
+src/nunquant/layout/comparator.py draws the cell from the sizing file with Magic's device generators and places and wires the devices with klayout.db. Each input pair sits in its own row, drawn ABBA with every device split into two halves of four fingers, with the tails and the bias device below. Above them, the StrongARM, its resets and the loads are placed as mirror images about the centre line, and the inverters, the SR latch and the output buffers stand in mirrored gate columns on either side.
+
+The StrongARM is very sensitive to unequal capacitance on lo1 and lo2 and on x1 and x2: 0.5 fF more on lo1 moves the trip point by 7 mV at tt and 15 mV at ff_hot. The first drawing had lo2 2.1 fF heavier than lo1 (it ran beside sqb) and an offset of -23 mV at tt and -50 mV at ff_hot without mismatch. The tracks of lo1 and lo2, and of sq and sqb, now change places on metal3 at the centre line, so each net has its partner's neighbours, and a short metal4 strap past the crossing balances the crossing's own capacitance. The extracted capacitances then agree within 0.01 fF for lo1 and lo2, x1 and x2, s and r, and sq and sqb. The own row offset_systematic holds the trip point without mismatch within 2.5 mV (0.05 LSB) at taps 1, 8 and 15 at every corner, so that a layout change that unbalances the latch fails sign-off.
+
+The long op and on wires through the pair rows cost 19 fF each and bring the preamplifier's bandwidth from 419 MHz to 269 MHz at tt. The tails ta and tb still differ by 1.9 fF, which moves the trip point by less than the bench resolution.
+
+## Sign-off
+
+`make` runs `signoff run signoff/backend.toml`, which checks DRC and LVS of build/gds/comparator.gds against the xschem netlist, extracts it and runs the comparator_offset bench on the extracted netlist: at taps 1, 8 and 15 with 40 mismatch samples each at tt for offset_sigma, and without mismatch at every corner for offset_systematic.
 
 ## Offset bench
 
-benches/comparator_offset.sp biases the comparator as at tap k (refp = 0.6 V + (k - 8) x 25 mV, refn = 0.6 V - (k - 8) x 25 mV) and searches the trip point of vip - vin around (k - 8) x 50 mV. Each step is a transient of two clock cycles from a fresh operating point, and the decision of the second cycle is read from q. The search first checks that q is low at -64 mV and high at +64 mV and prints no figure otherwise, so a comparator that never decides cannot pass with a steady reading. Eight halving steps then leave 0.5 mV of resolution. The deck has no noise source, so a rerun of a sample repeats its figure.
+benches/comparator_offset.sp biases the comparator as at tap k (refp = 0.6 V + (k - 8) x 25 mV, refn = 0.6 V - (k - 8) x 25 mV) and searches the trip point of vip - vin around (k - 8) x 50 mV. Each step starts from a fresh operating point with the latch in reset and reads q after one decision. The search first checks that q is low at -64 mV and high at +64 mV and prints no figure otherwise, so a comparator that never decides cannot pass with a steady reading. Eight halving steps then leave 0.5 mV of resolution. The deck has no noise source, so a rerun of a sample repeats its figure.
+
+A first version read the second of two decisions at the same input. The kickback of the first decision was still on the preamplifier's outputs at the second and pulled the trip point towards zero, so that version read the offset low. Reading the first decision measures the static offset, and the effect of one decision on the next is part of the comparator's memory (design review C-1).
