@@ -11,6 +11,8 @@ def test_figures_are_read_from_name_equals_number_lines():
 def test_a_garbled_figure_line_is_an_error():
     with pytest.raises(spice.SimulationError, match="unparsed"):
         spice.parse_figures("offset_mv = 1.2.3\n")
+    with pytest.raises(spice.SimulationError, match="finite"):
+        spice.parse_figures("offset_mv = nan\n")
 
 
 def test_corners_come_from_the_locked_limits():
@@ -27,6 +29,10 @@ def test_missing_or_garbled_limits_fail(tmp_path):
     bad.write_text("[[corner]\nname=")
     with pytest.raises(spice.SimulationError, match="not TOML"):
         spice.corners(bad)
+    partial = tmp_path / "partial.toml"
+    partial.write_text('[[corner]]\nname = "tt"\nvdd = 1.2\ntemp = 27\n')
+    with pytest.raises(spice.SimulationError, match="incomplete"):
+        spice.corners(partial)
 
 
 def test_compose_sets_parameters_after_the_deck_defaults():

@@ -38,7 +38,6 @@ def main(argv=None):
         params = parse_params(args.param)
         netlists = args.netlist or ["build/netlist/comparator.spice"]
         keys = list(params)
-        status = 0
         for name in names:
             for values in product(*(params[key] for key in keys)):
                 chosen = dict(zip(keys, values))
@@ -50,7 +49,7 @@ def main(argv=None):
     except (spice.SimulationError, ValueError) as error:
         print(f"nunquant sim: {error}", file=sys.stderr)
         return 2
-    return status
+    return 0
 
 
 if __name__ == "__main__":

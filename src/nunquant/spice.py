@@ -1,5 +1,6 @@
 """ngspice runs of the project's decks outside sign-off, one folder and one thread each."""
 
+import math
 import os
 import re
 import shutil
@@ -10,11 +11,6 @@ from pathlib import Path
 
 LIMITS = Path("signoff/backend.limits.toml")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-MODEL_LIBS = (
-    ("cornerMOSlv.lib", "mos_{process}"),
-    ("cornerRES.lib", "res_{res}"),
-    ("cornerCAP.lib", "cap_{cap}"),
-)
 
 
 class SimulationError(RuntimeError):
@@ -40,8 +36,11 @@ def corners(limits=LIMITS):
         raise SimulationError(f"{limits}: not TOML ({error})")
     found = {}
     for entry in data.get("corner", []):
-        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                      entry.get("res", "typ"), entry.get("cap", "typ"))
+        try:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                          entry.get("res", "typ"), entry.get("cap", "typ"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SimulationError(f"{limits}: corner {entry.get('name', '?')} is incomplete ({error!r})")
     if not found:
         raise SimulationError(f"{limits}: no [[corner]] entries")
     return found
@@ -57,10 +56,9 @@ def model_dir():
     return path
 
 
-def header(corner, mismatch=False):
+def header(corner):
     models = model_dir() / "models"
-    suffix = "_mismatch" if mismatch else ""
-    sections = {"cornerMOSlv.lib": f"mos_{corner.process}{suffix}",
+    sections = {"cornerMOSlv.lib": f"mos_{corner.process}",
                 "cornerRES.lib": f"res_{corner.res}", "cornerCAP.lib": f"cap_{corner.cap}"}
     lines = [f"* run at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C"]
     lines += [f".lib {models / library} {section}" for library, section in sections.items()]
@@ -78,9 +76,12 @@ def parse_figures(text):
             continue
         name, value = match.groups()
         try:
-            figures[name] = float(value)
+            number = float(value)
         except ValueError:
             raise SimulationError(f"unparsed figure line: {line.strip()!r}")
+        if not math.isfinite(number):
+            raise SimulationError(f"figure {name} is not a finite number: {line.strip()!r}")
+        figures[name] = number
     return figures
 
 
