@@ -34,7 +34,7 @@ build/gds/comparator.gds: design/sizing.json src/nunquant/topology.py $(wildcard
 signoff: netlists layouts
 	signoff run signoff/backend.toml
 
-test: venv
+test: venv netlists layouts
 	$(PYTHON) -m pytest -q
 
 pending:
