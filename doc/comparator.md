@@ -23,9 +23,9 @@ The StrongARM (mc, mi1, mi2, mn1, mn2, mp1, mp2) evaluates on the rising edge of
 
 The first sizing is a hand calculation checked by short ngspice runs; the optimiser of the sizing step replaces it later.
 
-**Input pairs.** Comparator 1 has one pair balanced at 0.425 V, and at 0.57 V input common mode its vip sits 30 mV lower still. At ss_cold the kit's NMOS needs about 0.31 V of Vgs at 0.2 uA/um, so each input device is 48 um wide for 5 uA (0.11 uA/um). The channel is 1 um long because the kit's NMOS threshold falls with channel length up to about 1 um (reverse short-channel effect), which buys tail voltage at no current. Pelgrom mismatch with the kit's 3.9 mV um gives 0.56 mV for each input device and 1.13 mV input-referred for the four of them.
+**Input pairs.** Comparator 1 has one pair balanced at 0.425 V, and at 0.57 V input common mode its vip sits 30 mV lower still. Each input device is 48 um wide for 5 uA (0.1 uA/um), where it needs 0.29 V of Vgs at ss_cold (0.425 V less the 131 mV of tail Vds in the table below), and the tail keeps more than 100 mV even at 0.57 V common mode. The channel is 1 um long because the kit's NMOS threshold falls with channel length up to about 1 um (reverse short-channel effect), which buys tail voltage at no current. Pelgrom mismatch with the kit's 3.9 mV um gives 0.56 mV for each input device and 1.13 mV input-referred for the four of them.
 
-**Loads.** The diode loads (8 um / 0.3 um) carry 10 uA each. Their gm (160 uS at tt) is a little above that of one input device (150 uS), so by hand the preamplifier has a differential gain of 0.93. The ac run gives 0.85 and a bandwidth of 500 MHz at tt (`nunquant sim benches/comparator_preamp_ac.sp`), and the input-referred figures below use the hand value. Its job is the exact threshold, the common-mode rejection of the two tails and a low-kickback input, not gain. With the kit's 2.2 mV um for PMOS, the loads add 2.0 mV x gm_p / gm_n = 2.2 mV at the input.
+**Loads.** The diode loads (8 um / 0.3 um) carry 10 uA each. Their gm (160 uS at tt) is a little above that of one input device (150 uS), so by hand the preamplifier has a differential gain of 0.93. The ac run gives 0.85 and a bandwidth of 420 MHz at tt (`nunquant sim benches/comparator_preamp_ac.sp`), and the input-referred figures below use the hand value. Its job is the exact threshold, the common-mode rejection of the two tails and a low-kickback input, not gain. With the kit's 2.2 mV um for PMOS, the loads add 2.0 mV x gm_p / gm_n = 2.2 mV at the input.
 
 **Latch.** The latch input pair (16 um / 0.2 um) has 2.2 mV of threshold mismatch per device, 3.1 mV for the pair and 3.3 mV referred through the preamplifier gain. The cross-coupled NMOS (4 um / 0.2 um) have 4.4 mV per device, and their share at the input depends on the regeneration, so it is taken from simulation.
 
