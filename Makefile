@@ -1,6 +1,5 @@
 export PDK := ihp-sg13g2
 PYTHON := .venv/bin/python
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := comparator
 
 .PHONY: all venv schematics netlists layouts signoff test pending clean
@@ -21,10 +20,7 @@ schematics: venv
 netlists: schematics $(CELLS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: design/xschem/%.sch
-	mkdir -p $(HOME)/.xschem build/netlist
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-	    -o $(CURDIR)/build/netlist -N $*.spice $<
-	grep -q '^\.subckt $* ' $@
+	$(PYTHON) -m nunquant.netlist $< build/netlist
 
 layouts: venv $(CELLS:%=build/gds/%.gds)
 

@@ -54,3 +54,11 @@ def test_one_label_per_port_on_metal(layout):
 def test_bounding_box(layout):
     box = layout.cell("comparator").dbbox()
     assert box.width() * box.height() < AREA_LIMIT
+
+
+def test_bad_sizing_is_refused_before_drawing(tmp_path, capsys):
+    (tmp_path / "design").mkdir()
+    (tmp_path / "design" / "sizing.json").write_text('{"comparator": {"devices": {"mb": {"w": 8, "l": 1, "ng": 2}}}}')
+    assert comparator.main([str(tmp_path)]) == 2
+    assert "lacks sizes" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "gds").exists()

@@ -1,7 +1,9 @@
 """xschem netlists of the drawn cells."""
 
+import argparse
 import os
 import shutil
+import sys
 import subprocess
 from pathlib import Path
 
@@ -32,3 +34,25 @@ def xschem(schematic, out_dir, name, library=None):
     if result.returncode != 0 or not netlist.is_file():
         raise NetlistError(f"xschem failed on {schematic} (exit {result.returncode}): {result.stderr.strip()[:300]}")
     return netlist
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m nunquant.netlist", description="netlist a schematic with xschem")
+    parser.add_argument("schematic")
+    parser.add_argument("out_dir")
+    args = parser.parse_args(argv)
+    name = Path(args.schematic).stem
+    try:
+        written = xschem(args.schematic, args.out_dir, f"{name}.spice")
+    except NetlistError as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 2
+    if f".subckt {name} " not in written.read_text():
+        print(f"netlist: {written} has no .subckt {name}", file=sys.stderr)
+        return 2
+    print(written)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,9 +1,9 @@
-import json
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from nunquant import draw
 from nunquant.layout import devices
 from nunquant.layout.draw import PSD_MARGIN, TAP_HEIGHT, VIA_PAD, Canvas, Placed, Transistor
 from nunquant.topology import COMPARATOR, COMPARATOR_PORTS
@@ -64,8 +64,7 @@ TRACKS = (("lo1", "lo2"), ("lo2", "lo1"), ("s", "r"), ("sqb", "sq"), ("sq", "sqb
 
 
 def read_sizes(root):
-    table = json.loads((Path(root) / "design" / "sizing.json").read_text())
-    return table[CELL]["devices"]
+    return draw.load_sizing(Path(root) / "design" / "sizing.json", CELL)
 
 
 def halves(name):
@@ -658,8 +657,13 @@ def build(root=".", output=None, work=None):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    print(build(*argv[:1]))
+    try:
+        print(build(*argv[:1]))
+    except (draw.SizingError, ValueError, RuntimeError) as error:
+        print(f"comparator layout: {error}", file=sys.stderr)
+        return 2
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
