@@ -2,6 +2,8 @@
 .param tap=8
 .param vcm=0.6
 .param vd=0
+* middle of the ladder; the default moves the taps with the input common mode
+.param ladder={vcm}
 .param shift={(tap-8)*0.025}
 
 vdd vdd 0 {vdd}
@@ -9,8 +11,8 @@ vss vss 0 0
 ibias vdd ibias 10u
 vip vip 0 {vcm+shift+vd/2}
 vin vin 0 {vcm-shift-vd/2}
-vrefp refp 0 {vcm+shift}
-vrefn refn 0 {vcm-shift}
+vrefp refp 0 {ladder+shift}
+vrefn refn 0 {ladder-shift}
 vclk clk 0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
 xdut vdd vss vip vin refp refn ibias clk q qb comparator
 cq q 0 10f

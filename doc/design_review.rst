@@ -1,7 +1,77 @@
 Design review
 =============
 
-This table follows the findings raised against the plan and the design. Each entry gives the failing case, the rule that the design keeps because of it, what covers it and its status. The findings DR1 to DR9 of the first review of the plan are not entered yet (see the pending list).
+This table follows the findings raised against the plan and the design. Each entry gives the failing case, the rule that the design keeps because of it, what covers it and its status.
+
+First review of the plan
+------------------------
+
+The nine findings below were raised against the plan before any design work. The severity is the review's. An entry waits for a named part where that part is not built yet, and the pending list holds a row for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 20 14
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - serious
+     - Comparator k has one pair at 0.6 V + (k - 8) x 25 mV and the other mirrored, so comparator 1 has a pair at 0.425 V, 0.395 V at an input common mode of 0.57 V. At ss_cold its tail leaves saturation, the two tails carry different currents and the threshold moves with the input common mode.
+     - NMOS input pairs in weak inversion, at least 100 mV of Vds above Vdsat on every static current source of the signal path at every corner, tap and common mode, and the threshold and decision rows at 0.57 and 0.63 V with the references held.
+     - ``nunquant headroom`` (tests/test_headroom.py, listed miss); offset_sigma at taps 1, 8 and 15; decision_time at vcm 0.57 and 0.63 V; threshold_error when the quantizer is built.
+     - Open, listed. The least margin is -2.2 mV at ss_cold (tap 1, vcm 0.57 V) and 58.6 mV at tt, and the threshold moves by up to 7.75 mV for 30 mV of input common mode (comparator document, Headroom).
+   * - DR2
+     - serious
+     - The stage-1 follower of the S/H has no room at 0.4 V and ss_cold, its switch is slow near mid-scale, and a bench stepped before the hold edge passes a quarter-width switch.
+     - Level shift by the hold capacitor's bottom plate before an NMOS follower, the stage-1 switch sized at ss_cold near mid-scale, sh_step stepped at the falling edge, and a quarter-width fault in each stage.
+     - sh_settling; faults sh_switch1_quarter and sh_switch2_quarter; a headroom table of every S/H device.
+     - Waiting for the sample-and-hold.
+   * - DR3
+     - serious
+     - The StrongARM resets at the falling edge, so a decision slower than the 1.0 ns high phase is lost although it fits the 2.0 ns clock_to_code row.
+     - Decision and SR set at 5 mV overdrive within 0.8 ns at ss_cold; an output that does not change within the high phase is a failed measure.
+     - The own row decision_time (benches/comparator_decision.sp, extracted, every corner); benches/comparator_hold.sp and tests/test_comparator_timing.py for 5 mV after a 5 mV cycle; clock_to_code and the sizing test of a 1.5 ns latch when the quantizer and the sizing step are built.
+     - Open, listed. After a 5 mV cycle the decision takes 0.64 ns at ss_cold (extracted); after a full-scale step no decision is reached at any corner (C-1).
+   * - DR4
+     - serious
+     - Impulse-response matching gives k2 and k4 of the ELD 0 row 5.2 % and 3.3 % away from the published table, and the published row put back into the loop gives b4 = 0.234 against 0.248.
+     - The resonator order is stated (w1 on integrators 1 and 2); the two values stay listed misses and the loop is never adjusted to them.
+     - The coefficient test over the 17 values and the test that each row gives b0 to b4 back.
+     - Waiting for the loop step.
+   * - DR5
+     - serious
+     - With the LEF written after the sign-off that checks it, a moved outline failed the lef group before the LEF was rewritten.
+     - The draw step writes the LEF and symbol, and a [[rebuilt]] entry holds the committed copies to the built ones.
+     - make from a clean clone after an outline change.
+     - Waiting for the backend views.
+   * - DR6
+     - serious
+     - trnoise does not repeat between runs, and with 3.6 mV to 5 mV rms of comparator noise a 5 mV decision is wrong 8 % to 16 % of the time.
+     - No gating bench carries trnoise; noise is held by its own figure from .noise.
+     - comparator_offset and comparator_decision carry no noise source; tests/test_comparator_offset.py runs one tap twice without mismatch and one mismatch sample twice, and tests/test_spice.py holds a sample across the bench's resets. The reruns of clock_to_code and threshold_error wait for the quantizer.
+     - Covered for the comparator benches; quantizer benches waiting.
+   * - DR7
+     - minor
+     - A short between ladder taps 3 and 4 gives 0.267 LSB against the 0.25 LSB limit, so it is caught by 0.8 mV only.
+     - ladder_taps_shorted shorts taps 7 and 8 (0.47 LSB).
+     - The fault run, which must fail lvs and threshold_error.
+     - Waiting for the ladder.
+   * - DR8
+     - serious
+     - A clocked staircase through the 15 thresholds costs about 23 minutes a corner and the closed loop hours, so CI cannot end within 60 minutes on 2 cores.
+     - Three corners in CI, a DC short form of the threshold bench, 256 loop cycles at tt and a one-core budget for each bench.
+     - .ci/run prints the time of ``signoff run`` and of the whole run with the core count.
+     - Covered for the comparator. The CI run of commit 7df2d7e on 2 cores printed 370 s for `signoff run` and 456 s for .ci/run.
+   * - DR9
+     - minor
+     - An offset sigma of 8 mV costs 1.16 dB and a 12.5 mV systematic error 2.43 dB, so 0.5 dB for noise alone was no budget.
+     - One total SQNR loss split between threshold error, offset, noise and S/H error.
+     - The budget test in which the shares add up to the total.
+     - Waiting for the budget step.
 
 Second review of the plan
 -------------------------
@@ -51,15 +121,15 @@ Comparator
      - Covered by
      - Status
    * - C-1
-     - After a cycle 100 mV or more below the threshold, a 5 mV decision at the next edge is lost at every corner, because the preamplifier (420 MHz bandwidth on the schematic, 270 MHz after extraction) is still on the wrong side. The comparator remembers the previous sample for large steps, and no row of the specification sees it.
-     - The comparator must decide 5 mV correctly after a full-scale step within one cycle.
-     - tests/test_comparator_timing.py (listed miss); `nunquant sim benches/comparator_hold.sp --param before=-0.2`.
-     - Open, listed.
+     - After a cycle 100 mV or more below the threshold, a 5 mV decision at the next edge is lost at every corner, because the tail of the pair whose gate fell slews on 10 uA across about 145 fF and the preamplifier is still on the wrong side. The comparator remembers the previous sample for large steps.
+     - The comparator must decide 5 mV correctly at the sampling edge after its input stood at the far end of the full scale until the falling edge before it, in both directions, at taps 1, 8 and 15, vcm 0.57 and 0.63 V and every corner, on the extracted cell.
+     - The own row decision_time (benches/comparator_decision.sp); tests/test_comparator_timing.py (listed misses); the redesign study in the comparator document.
+     - Open, listed. No decision in any of the 36 runs; neither candidate of the study meets the rule together with C-6.
    * - C-2
-     - At ss_cold and the lowest pair level, the tail keeps 106 mV of Vds but only a few millivolts above its Vdsat, so the low pair's tail current falls by about 14 %.
-     - Tail Vds at least 100 mV at every corner and vcm (met). Whether the margin counts from Vdsat is to be settled with the tail-margin check.
-     - `nunquant sim benches/comparator_op.sp --param tap=1,15 --param vcm=0.57,0.6,0.63`.
-     - Vds met; margin above Vdsat open, listed.
+     - At ss_cold and the lowest pair level, the tail keeps 106 mV of Vds but only -2.2 mV above its Vdsat, so the low pair's tail carries 8.1 uA against the high pair's 10.3 uA.
+     - Every static current source of the signal path keeps 100 mV above its Vdsat at every corner, tap and vcm.
+     - ``nunquant headroom`` (tests/test_headroom.py, listed miss).
+     - Open, listed. Least margin -2.2 mV at ss_cold and 58.6 mV at tt.
    * - C-3
      - An SR latch of NAND gates driven straight from the StrongARM outputs loaded them according to its state, and the first comparator decided 6 mV the wrong way.
      - Inverters between the StrongARM and the SR latch keep the latch outputs equally loaded.
@@ -75,3 +145,8 @@ Comparator
      - The latch is drawn as a mirror image with its output tracks crossed at the centre. An own row of the sign-off configuration, offset_systematic, holds the trip point without mismatch within 2.5 mV at taps 1, 8 and 15 at every corner.
      - offset_systematic in `signoff run`.
      - Fixed.
+   * - C-6
+     - The comparator benches moved the ladder taps with the input common mode, so the threshold's dependence on the input common mode never showed. With the taps held, 30 mV of common mode moves the thresholds of comparators 1 and 15 by up to 8.75 mV at ss_cold (extracted), because the unequal tail currents of C-2 give the two pairs unequal gm. A double-tail latch with both pairs in its dynamic first stage moves them by up to 49 mV.
+     - The decision row holds the ladder taps at 0.6 V +- (k - 8) x 25 mV while the input common mode moves, and the offset bench can do the same (parameter ladder). A redesign is judged on this shift as much as on its memory.
+     - decision_time at vcm 0.57 and 0.63 V; tests/test_comparator_offset.py compares the shift with the hand calculation from the tail currents (7.4 mV at ss_cold, tap 1); threshold_error when the quantizer is built.
+     - Open, listed.

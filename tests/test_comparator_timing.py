@@ -9,6 +9,14 @@ def netlist(tmp_path_factory):
     return xschem_netlist("design/xschem/comparator.sch", tmp_path_factory.mktemp("netlist"), "comparator.spice")
 
 
+DOUBLE_TAIL = "tests/cases/comparator_double_tail.spice"
+CLOCK_HELD_LOW = """\
+.subckt comparator vdd vss vip vin refp refn ibias clk q qb
+xcore vdd vss vip vin refp refn ibias vss q qb comparator_core
+.ends
+"""
+
+
 def hold_run(netlist, workdir, corner, **params):
     figures, _ = spice.run_deck("benches/comparator_hold.sp", [netlist], spice.corners()[corner], workdir, params)
     return figures
@@ -39,3 +47,49 @@ def test_preamplifier_gain_agrees_with_the_gm_ratio(netlist, tmp_path):
     op, _ = spice.run_deck("benches/comparator_op.sp", [netlist], corner, tmp_path / "op", {"tap": 8})
     assert ac["preamp_gain"] == pytest.approx(op["pair_gm_us"] / op["load_gm_us"], rel=0.15)
     assert 200 < ac["preamp_mhz"] < 2000
+
+
+def decision_run(netlists, workdir, corner, **params):
+    figures, _ = spice.run_deck("benches/comparator_decision.sp", netlists, spice.corners()[corner], workdir, params)
+    return figures
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_a_comparator_without_memory_decides_after_a_full_scale_step(tmp_path, direction):
+    # the dynamic first stage resets every cycle, so the step before the falling edge is forgotten
+    figures = decision_run([DOUBLE_TAIL], tmp_path, "tt", tap=8, dir=direction)
+    assert 0.2 < figures["decision_ns"] < 0.8
+
+
+def test_a_decision_on_the_wrong_side_prints_no_figure(tmp_path):
+    # 5 mV below the threshold after -0.4 V: q stays low, so the decision above the threshold never comes
+    assert "decision_ns" not in decision_run([DOUBLE_TAIL], tmp_path, "tt", tap=8, overdrive=-0.005)
+
+
+def test_a_comparator_that_never_decides_prints_no_figure(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text(open(DOUBLE_TAIL).read().replace(".subckt comparator ", ".subckt comparator_core "))
+    wrapper = tmp_path / "wrapper.spice"
+    wrapper.write_text(CLOCK_HELD_LOW)
+    assert "decision_ns" not in decision_run([core, wrapper], tmp_path / "run", "tt", tap=8)
+
+
+@pytest.mark.xfail(reason="listed miss: the tail of the pair whose gate fell slews on 10 uA, so q never changes "
+                          "after a full-scale step at any corner", strict=True)
+@pytest.mark.parametrize("direction", [1, -1])
+def test_the_comparator_decides_after_a_full_scale_step(netlist, tmp_path, direction):
+    figures = decision_run([netlist], tmp_path, "tt", tap=8, dir=direction)
+    assert figures["decision_ns"] < 0.8
+
+
+def test_supply_current_without_clock_is_the_three_bias_branches(netlist, tmp_path):
+    # by hand: ibias and the two tails mirrored one to one, 10 uA each; the clocked latch only adds to it
+    core = tmp_path / "core.spice"
+    core.write_text(netlist.read_text().replace(".subckt comparator ", ".subckt comparator_core "))
+    wrapper = tmp_path / "wrapper.spice"
+    wrapper.write_text(CLOCK_HELD_LOW)
+    corner = spice.corners()["tt"]
+    still, _ = spice.run_deck("benches/comparator_power.sp", [core, wrapper], corner, tmp_path / "still", {"tap": 8})
+    clocked, _ = spice.run_deck("benches/comparator_power.sp", [netlist], corner, tmp_path / "clocked", {"tap": 8})
+    assert still["supply_ua"] == pytest.approx(30.0, rel=0.1)
+    assert clocked["supply_ua"] > still["supply_ua"] + 20

@@ -64,3 +64,45 @@ def test_an_ngspice_error_fails_the_run(tmp_path):
     deck.write_text("* broken\nv1 a 0 1\nr1 a 0 nosuchmodel_value\n.op\n.end\n")
     with pytest.raises(spice.SimulationError):
         spice.run_deck(deck, [], spice.corners()["tt"], tmp_path / "run")
+
+
+SAMPLE_DECK = """\
+* one device's threshold before and after a reset
+vg g 0 0.6
+vd d 0 0.6
+xm d g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.control
+op
+let before=@n.xm.nsg13_lv_nmos[vth]
+echo "before = $&before"
+reset
+op
+let after=@n.xm.nsg13_lv_nmos[vth]
+echo "after = $&after"
+.endc
+.end
+"""
+
+
+def test_a_seed_holds_one_sample_across_resets(tmp_path):
+    deck = tmp_path / "sample.sp"
+    deck.write_text(SAMPLE_DECK)
+    corner = spice.corners()["tt"]
+    first, _ = spice.run_deck(deck, [], corner, tmp_path / "first", seed=5)
+    again, _ = spice.run_deck(deck, [], corner, tmp_path / "again", seed=5)
+    other, _ = spice.run_deck(deck, [], corner, tmp_path / "other", seed=6)
+    plain, _ = spice.run_deck(deck, [], corner, tmp_path / "plain")
+    assert first["before"] == first["after"] == again["before"]
+    assert other["before"] != first["before"]
+    assert plain["before"] not in (first["before"], other["before"])
+
+
+@pytest.mark.parametrize("seed", [0, -3, 1.5, "7", True])
+def test_a_bad_seed_is_refused(tmp_path, seed):
+    with pytest.raises(spice.SimulationError, match="seed"):
+        spice.run_deck("benches/comparator_offset.sp", [], spice.corners()["tt"], tmp_path, seed=seed)
+
+
+def test_a_seed_needs_a_control_block(tmp_path):
+    with pytest.raises(spice.SimulationError, match=".control"):
+        spice.compose("* title\nv1 a 0 1\n.op\n.end\n", [], spice.corners()["tt"], seed=3)

@@ -1,10 +1,11 @@
 import argparse
 import sys
 
-from nunquant import draw, mismatch, sim
+from nunquant import draw, headroom, mismatch, sim
 
 COMMANDS = {
     "draw": (draw.main, "write xschem schematics and symbols from design/sizing.json"),
+    "headroom": (headroom.main, "Vds above Vdsat of the comparator's static current sources at every corner"),
     "offset-budget": (mismatch.main, "input-referred offset of each comparator device's threshold mismatch"),
     "sim": (sim.main, "run a bench deck on the schematic netlists at the specification's corners"),
 }

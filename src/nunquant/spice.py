@@ -56,11 +56,14 @@ def model_dir():
     return path
 
 
-def header(corner):
+def header(corner, seed=None):
+    """Model sections of one corner; with a seed, the MOS section that draws device mismatch."""
     models = model_dir() / "models"
-    sections = {"cornerMOSlv.lib": f"mos_{corner.process}",
+    mos = f"mos_{corner.process}" + ("_mismatch" if seed is not None else "")
+    sections = {"cornerMOSlv.lib": mos,
                 "cornerRES.lib": f"res_{corner.res}", "cornerCAP.lib": f"cap_{corner.cap}"}
-    lines = [f"* run at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C"]
+    lines = [f"* run at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C"
+             + (f", mismatch seed {seed}" if seed is not None else "")]
     lines += [f".lib {models / library} {section}" for library, section in sections.items()]
     lines.append(f".temp {corner.temp:g}")
     lines.append(f".param vdd={corner.vdd:g}")
@@ -85,7 +88,7 @@ def parse_figures(text):
     return figures
 
 
-def compose(deck_text, netlists, corner, params=None):
+def compose(deck_text, netlists, corner, params=None, seed=None):
     """The deck with models, cells and parameters; parameters are set again after the deck's own defaults."""
     lines = deck_text.splitlines()
     if not lines or not lines[0].startswith("*"):
@@ -94,13 +97,24 @@ def compose(deck_text, netlists, corner, params=None):
     if not ends:
         raise SimulationError("the deck has no .end line")
     overrides = [f".param {key}={value}" for key, value in (params or {}).items()]
+    if seed is not None:
+        # a reset draws the mismatch again, so the generator is seeded before every draw, the first included
+        if not any(line.strip().lower() == ".control" for line in lines):
+            raise SimulationError("a mismatch sample needs a deck with a .control block")
+        lines = [f"{line}\nsetseed {seed}\nreset" if line.strip().lower() == ".control"
+                 else f"setseed {seed}\n{line}" if line.strip().lower() == "reset" else line for line in lines]
     includes = [f".include {Path(netlist).resolve()}" for netlist in netlists]
     body = lines[1:ends[-1]]
-    return "\n".join([lines[0], header(corner).rstrip("\n"), *includes, *overrides, *body, *overrides, ".end"]) + "\n"
+    return "\n".join([lines[0], header(corner, seed).rstrip("\n"), *includes, *overrides, *body, *overrides, ".end"]) + "\n"
 
 
-def run_deck(deck, netlists, corner, workdir, params=None):
-    """Run one deck with the cells' netlists at one corner; return its printed figures and log."""
+def run_deck(deck, netlists, corner, workdir, params=None, seed=None):
+    """Run one deck with the cells' netlists at one corner; return its printed figures and log.
+
+    A seed draws one mismatch sample; the same seed draws the same sample.
+    """
+    if seed is not None and (not isinstance(seed, int) or isinstance(seed, bool) or seed < 1):
+        raise SimulationError(f"mismatch seed {seed!r} is not a whole number of at least 1")
     deck = Path(deck)
     workdir = Path(workdir)
     if not deck.is_file():
@@ -113,8 +127,9 @@ def run_deck(deck, netlists, corner, workdir, params=None):
     workdir.mkdir(parents=True, exist_ok=True)
     # the kit's start-up file, and one thread for each run
     init = (model_dir() / ".spiceinit").read_text()
-    (workdir / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
-    (workdir / "run.sp").write_text(compose(deck.read_text(), netlists, corner, params))
+    seeding = f"set rndseed={seed}\n" if seed is not None else ""
+    (workdir / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n" + seeding)
+    (workdir / "run.sp").write_text(compose(deck.read_text(), netlists, corner, params, seed))
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, capture_output=True, text=True, env=environment)
     log = result.stdout + result.stderr

@@ -60,14 +60,41 @@ Each figure names the command that produced it, run from the repository root aft
 | offset sigma, 40 samples, taps 1, 8 and 15 | extracted | 4.4 mV to 4.5 mV | | | `signoff run signoff/backend.toml` |
 | offset without mismatch, taps 1, 8 and 15 | extracted | 0.75 mV | 0.25 mV to 0.75 mV | 0.75 mV | the same |
 | bounding box | layout | 731.7 um2 | | | the same |
+| tail Vds minus Vdsat, least over taps 1, 8, 15 and vcm 0.57 V to 0.63 V | schematic | 58.6 mV | -2.2 mV | 132.9 mV | `nunquant headroom` |
+| threshold shift for 30 mV of input common mode with the taps held, taps 1 and 15 | extracted | 4.75 mV to 6.75 mV | 6.75 mV to 8.75 mV | 3.25 mV to 4.75 mV | `nunquant sim benches/comparator_offset.sp --param tap=1,15 --param vcm=0.57,0.63 --param ladder=0.6` |
+| decision after a full-scale step (the own row decision_time) | extracted | none of 12 | none of 12 | none of 12 | `signoff sim signoff/backend.toml comparator_decision` |
+| supply current at 500 MHz, tap 8, ibias included | schematic | 94 uA | | | `nunquant sim benches/comparator_power.sp --corner tt --param tap=8` |
+| the same | extracted | 85 uA | | | the same |
+| least overdrive decided within the high phase after a cycle on the other side, tap 8 | extracted | 3 mV (0.43 ns) | 1.5 mV (0.81 ns) | | `nunquant sim benches/comparator_hold.sp --param tap=8 --param overdrive=X --param before=-X` |
 
 The extracted sigma is lower than the schematic's because the kit's mismatch model draws its length and width deviations once for each instance, whatever its size, and the extracted netlist has one instance for each finger, as the layout has. The schematic figure is the more pessimistic of the two.
 
 The corners outside CI (design/crossings.toml: ss_hot, ff_cold, ff at 125 C and 1.14 V, sf, fs, and ss and ff with res and cap skewed against them) give decision times from 0.21 ns (ff_cold) to 0.50 ns (ss with bcs) and a least tail Vds of 106 mV (ss with bcs), with `nunquant sim benches/comparator_hold.sp --corners-file design/crossings.toml --param tap=8` and the same for benches/comparator_op.sp at tap 1 and vcm 0.57 V. The comparator has no resistor or capacitor of the kit, so the skewed res and cap corners differ from their MOS corners only after extraction.
 
-The tail Vds stays above 100 mV at every corner and common mode, but Vds minus Vdsat at ss_cold is only 0 mV to 25 mV at the low pair level: the tail of the low pair leaves saturation by a few millivolts and its current falls from 9.2 uA to about 8 uA. The threshold does not move with it, because both pairs are balanced at the threshold. Whether the margin must be counted above Vdsat is open (see the pending list).
+## Headroom
 
-The hold time is short because the preamplifier's own delay keeps the latch input still for a while after the comparator's input has moved. The same delay is the cell's main weakness: after a cycle 200 mV below the threshold, the tail node of the pair whose gate fell must slew down on its 10 uA, and the preamplifier output is still on the wrong side at the next edge, 1.45 ns after the input crossed. A 5 mV decision after a 205 mV step is therefore lost at every corner (`nunquant sim benches/comparator_hold.sp --param before=-0.2` prints no figure), and the comparator has memory of the previous sample for large steps. The row clock_to_code uses 5 mV steps and does not see it. The case stays in the tests as a listed miss and on the pending list.
+`nunquant headroom` runs benches/comparator_op.sp at the pair levels of taps 1, 8 and 15 and input common modes of 0.57, 0.6 and 0.63 V at every corner, and prints Vds, Vdsat and their difference for each static current source in the signal path. In this design those are the two tails, mta and mtb. A margin under 100 mV fails. The tail Vds stays above 100 mV everywhere, but at the low pair level (0.395 V at tap 1 and vcm 0.57 V) the margin above Vdsat is -2.2 mV at ss_cold and 58.6 mV at tt, so the check fails. The tail of the low pair leaves saturation and carries 8.1 uA at ss_cold where the high pair's carries 10.3 uA.
+
+The unequal tails give the two pairs unequal gm, and the threshold then moves with the input common mode once the ladder taps stay where they are. With gm_a (c + e/2) + gm_b (-c + e/2) = 0 for a common-mode error c, the threshold moves by e = 2 c (gm_b - gm_a) / (gm_a + gm_b). At ss_cold and tap 1 the tail currents give 7.4 mV for c = -30 mV, and the offset bench with the ladder held (`--param ladder=0.6`) gives 7.25 mV on the schematic and up to 8.75 mV after extraction. That is 0.175 LSB of the 0.25 LSB threshold_error row, and more than the 5 mV of overdrive that the decision row allows. A wider or longer tail (16 um to 96 um, 1 um to 8 um long) brought the shift only to 3.75 mV to 7.25 mV, because the low tail still sits at the edge of saturation. No NMOS pair has the 100 mV margin at 0.395 V and ss_cold, so the low pair of comparators 1 to 4 and 12 to 15 must become PMOS, as the architecture foresees.
+
+## Memory
+
+The hold time is short because the preamplifier's own delay keeps the latch input still for a while after the comparator's input has moved. The same delay is the cell's main weakness. After a cycle at the far end of the full scale, the tail node of the pair whose gate fell must slew down on its 10 uA across about 145 fF (the intrinsic and overlap capacitance of the 48 um input devices, at tt and tap 1), which takes about 5 ns for 0.375 V. The preamplifier output is then still on the wrong side at the next edge, and the 5 mV decision is lost.
+
+The own row decision_time holds this case. benches/comparator_decision.sp lets the input stand at vip - vin = -0.4 V (or +0.4 V) until the falling edge 1.0 ns before the sampling edge, steps it with a 50 ps ramp to 5 mV above (or below) threshold k with the ladder taps held at 0.6 V +- (k - 8) x 25 mV, and prints decision_ns from clk to q at half supply only when the decision before the step and the one after it are both right. It runs on the extracted cell at every corner, taps 1, 8 and 15, vcm 0.57 and 0.63 V and both directions. The present cell gives no figure in any of the 36 runs, and the row stays on the pending list.
+
+## Redesign study
+
+Three candidates were simulated on the schematic at tt and ss_cold, then at ff_hot, with benches/comparator_decision.sp, the offset bench with the ladder held, and benches/comparator_power.sp. The offset sigma of each comes from 40 seeded mismatch samples at tap 8 (`nunquant.spice.run_deck(..., seed=N)` over seeds 1 to 40). The same procedure on the present cell gives 5.80 mV at tt, as `signoff sim` does on the schematic.
+
+| candidate | decision after a full-scale step | threshold shift, taps 1 and 15, 30 mV of common mode | offset sigma, tap 8 | supply current, tt | size |
+|---|---|---|---|---|---|
+| present cell: static preamplifier, StrongARM, SR latch | none of 36 at tt, ss_cold and ff_hot | 3.75 mV (ff_hot) to 7.75 mV (ss_cold) | 5.80 mV (tt), 6.22 mV (ss_cold) | 94 uA | 36 devices, 192 um2 of input gate |
+| double-tail latch with both pairs in the dynamic first stage (tests/cases/comparator_double_tail.spice) | 24 of 36, 0.25 ns to 0.77 ns; the 12 others lost at taps 1 and 15 | 23.25 mV (ff_hot) to 49.25 mV (ss_cold) | 27.9 mV (tt), 23.7 mV (ss_cold) | 92 uA | 34 devices, 16 um2 of input gate |
+CANDIDATE_C
+The double-tail latch forgets the previous sample, because every node of its first stage is precharged each cycle, and it decides in 0.25 ns to 0.77 ns. Its input devices have grounded sources, so the pair at 0.425 V and the pair at 0.775 V have very different gm, and the threshold moves by nearly twice the common-mode error (e = 2 c for gm_a much smaller than gm_b). At ss_cold that is 49 mV, one LSB, which would fail threshold_error many times over. As sized, its small latch devices also give 28 mV of offset sigma. It is kept as a test case of the decision bench, not as a design.
+
+The present cell stays the signed-off comparator. A cell without memory that keeps the threshold within a few millivolts needs equal tail currents in both pairs, and so a PMOS pair for the low level, together with a tail that cannot be left high by the previous sample. The row decision_time and the memory case stay on the pending list until such a cell is drawn.
 
 ## Layout
 
@@ -79,7 +106,7 @@ The long op and on wires through the pair rows cost 19 fF each and bring the pre
 
 ## Sign-off
 
-`make` runs `signoff run signoff/backend.toml`, which checks DRC and LVS of build/gds/comparator.gds against the xschem netlist, extracts it and runs the comparator_offset bench on the extracted netlist: at taps 1, 8 and 15 with 40 mismatch samples each at tt for offset_sigma, and without mismatch at every corner for offset_systematic.
+`make` runs `signoff run signoff/backend.toml`, which checks DRC and LVS of build/gds/comparator.gds against the xschem netlist, extracts it and runs two benches on the extracted netlist. The comparator_offset bench runs at taps 1, 8 and 15 with 40 mismatch samples each at tt for offset_sigma, and without mismatch at every corner for offset_systematic. The comparator_decision bench runs the own row decision_time at every corner.
 
 ## Offset bench
 
