@@ -65,7 +65,7 @@ The nine findings below were raised against the plan before any design work. The
      - A clocked staircase through the 15 thresholds costs about 23 minutes a corner and the closed loop hours, so CI cannot end within 60 minutes on 2 cores.
      - Three corners in CI, a DC short form of the threshold bench, 256 loop cycles at tt and a one-core budget for each bench.
      - .ci/run prints the time of ``signoff run`` and of the whole run with the core count.
-     - Covered for the comparator. The CI run of commit 7df2d7e on 2 cores printed 370 s for `signoff run` and 456 s for .ci/run.
+     - Covered for the comparator. The CI run of commit 7df2d7e on 2 cores printed 370 s for ``signoff run`` and 456 s for .ci/run.
    * - DR9
      - minor
      - An offset sigma of 8 mV costs 1.16 dB and a 12.5 mV systematic error 2.43 dB, so 0.5 dB for noise alone was no budget.

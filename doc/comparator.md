@@ -71,6 +71,21 @@ The extracted sigma is lower than the schematic's because the kit's mismatch mod
 
 The corners outside CI (design/crossings.toml: ss_hot, ff_cold, ff at 125 C and 1.14 V, sf, fs, and ss and ff with res and cap skewed against them) give decision times from 0.21 ns (ff_cold) to 0.50 ns (ss with bcs) and a least tail Vds of 106 mV (ss with bcs), with `nunquant sim benches/comparator_hold.sp --corners-file design/crossings.toml --param tap=8` and the same for benches/comparator_op.sp at tap 1 and vcm 0.57 V. The comparator has no resistor or capacitor of the kit, so the skewed res and cap corners differ from their MOS corners only after extraction.
 
+The overdrive sweep at tap 8 on the extracted cell, each decision after a cycle at the same overdrive on the other side, shows where the decision stops fitting the high phase. At ss_cold, 5 mV decides in 0.64 ns, 2 mV in 0.74 ns and 1.5 mV in 0.81 ns, and 1.2 mV and below (down to 0.1 mV) is not decided before the falling edge. At tt, 3 mV decides in 0.43 ns and 2 mV and below is lost. The trip point without mismatch lies at +0.25 mV (ss_cold) and +0.75 mV (tt), so a decision is lost within about 1 mV of it. At tt the band is wider than the regeneration time alone explains, which points to the previous decision on the other side moving the trip point by about a millivolt; that was not measured separately. The band is well inside the 8 mV offset sigma.
+
+## Datasheet
+
+| figure | value | run |
+|---|---|---|
+| input hold time after the sampling edge, full-scale reversal, taps 1, 8 and 15 | under 4 ps at tt, ss_cold and ff_hot | `nunquant sim benches/comparator_hold.sp --param tap=1,8,15` on both netlists |
+| decision time, 5 mV after a cycle 5 mV on the other side | 0.64 ns at ss_cold, extracted | the same |
+| decision after a full-scale step | not reached at any corner | `signoff sim signoff/backend.toml comparator_decision` |
+| average supply current at 500 MHz, tt, ibias included | 85 uA extracted (94 uA schematic) | `nunquant sim benches/comparator_power.sp --corner tt --param tap=8` |
+| offset sigma at tt, taps 1, 8 and 15 | 4.4 mV to 4.5 mV extracted | `signoff run signoff/backend.toml` |
+| bounding box | 25.86 um x 28.25 um | the same |
+
+Fifteen comparators draw 1.28 mA of the 3.0 mA supply_current row at tt. For the S/H minimum-delay rule of R2-1, the hold time is the comparator's share; the quantizer's clock-buffer delay is added to it when the quantizer is drawn.
+
 ## Headroom
 
 `nunquant headroom` runs benches/comparator_op.sp at the pair levels of taps 1, 8 and 15 and input common modes of 0.57, 0.6 and 0.63 V at every corner, and prints Vds, Vdsat and their difference for each static current source in the signal path. In this design those are the two tails, mta and mtb. A margin under 100 mV fails. The tail Vds stays above 100 mV everywhere, but at the low pair level (0.395 V at tap 1 and vcm 0.57 V) the margin above Vdsat is -2.2 mV at ss_cold and 58.6 mV at tt, so the check fails. The tail of the low pair leaves saturation and carries 8.1 uA at ss_cold where the high pair's carries 10.3 uA.
