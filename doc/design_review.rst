@@ -65,7 +65,7 @@ The nine findings below were raised against the plan before any design work. The
      - A clocked staircase through the 15 thresholds costs about 23 minutes a corner and the closed loop hours, so CI cannot end within 60 minutes on 2 cores.
      - Three corners in CI, a DC short form of the threshold bench, 256 loop cycles at tt and a one-core budget for each bench.
      - .ci/run prints the time of ``signoff run`` and of the whole run with the core count.
-     - Covered for the comparator. The CI run of commit 7df2d7e on 2 cores printed 370 s for ``signoff run`` and 456 s for .ci/run.
+     - Covered for the comparator. The run of .ci/run on a clean clone of commit 03e1195, limited to 2 cores, printed 497 s for ``signoff run`` and 675 s for the whole run (370 s and 456 s at commit 7df2d7e, before the decision bench).
    * - DR9
      - minor
      - An offset sigma of 8 mV costs 1.16 dB and a 12.5 mV systematic error 2.43 dB, so 0.5 dB for noise alone was no budget.
@@ -124,7 +124,7 @@ Comparator
      - After a cycle 100 mV or more below the threshold, a 5 mV decision at the next edge is lost at every corner, because the tail of the pair whose gate fell slews on 10 uA across about 145 fF and the preamplifier is still on the wrong side. The comparator remembers the previous sample for large steps.
      - The comparator must decide 5 mV correctly at the sampling edge after its input stood at the far end of the full scale until the falling edge before it, in both directions, at taps 1, 8 and 15, vcm 0.57 and 0.63 V and every corner, on the extracted cell.
      - The own row decision_time (benches/comparator_decision.sp); tests/test_comparator_timing.py (listed misses); the redesign study in the comparator document.
-     - Open, listed. No decision in any of the 36 runs; neither candidate of the study meets the rule together with C-6.
+     - Open, listed. No decision in any of the 36 runs; none of the three other candidates of the redesign study meets the rule together with C-6.
    * - C-2
      - At ss_cold and the lowest pair level, the tail keeps 106 mV of Vds but only -2.2 mV above its Vdsat, so the low pair's tail carries 8.1 uA against the high pair's 10.3 uA.
      - Every static current source of the signal path keeps 100 mV above its Vdsat at every corner, tap and vcm.

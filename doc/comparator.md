@@ -88,9 +88,9 @@ Fifteen comparators draw 1.28 mA of the 3.0 mA supply_current row at tt. For the
 
 ## Headroom
 
-`nunquant headroom` runs benches/comparator_op.sp at the pair levels of taps 1, 8 and 15 and input common modes of 0.57, 0.6 and 0.63 V at every corner, and prints Vds, Vdsat and their difference for each static current source in the signal path. In this design those are the two tails, mta and mtb. A margin under 100 mV fails. The tail Vds stays above 100 mV everywhere, but at the low pair level (0.395 V at tap 1 and vcm 0.57 V) the margin above Vdsat is -2.2 mV at ss_cold and 58.6 mV at tt, so the check fails. The tail of the low pair leaves saturation and carries 8.1 uA at ss_cold where the high pair's carries 10.3 uA.
+`nunquant headroom` runs benches/comparator_op.sp at the pair levels of taps 1, 8 and 15 and input common modes of 0.57, 0.6 and 0.63 V at every corner, and prints Vds, Vdsat and their difference for each static current source in the signal path. In this design those are the two tails, mta and mtb. A margin under 100 mV fails. The tail Vds stays above 100 mV everywhere, but at the low pair level (0.395 V at tap 1 and vcm 0.57 V) the margin above Vdsat is -2.2 mV at ss_cold and 58.6 mV at tt, so the check fails. The tail of the low pair leaves saturation and carries 8.1 uA at ss_cold (tap 1, vcm 0.6 V) where the high pair's carries 10.3 uA.
 
-The unequal tails give the two pairs unequal gm, and the threshold then moves with the input common mode once the ladder taps stay where they are. With gm_a (c + e/2) + gm_b (-c + e/2) = 0 for a common-mode error c, the threshold moves by e = 2 c (gm_b - gm_a) / (gm_a + gm_b). At ss_cold and tap 1 the tail currents give 7.4 mV for c = -30 mV, and the offset bench with the ladder held (`--param ladder=0.6`) gives 7.25 mV on the schematic and up to 8.75 mV after extraction. That is 0.175 LSB of the 0.25 LSB threshold_error row, and more than the 5 mV of overdrive that the decision row allows. A wider or longer tail (16 um to 96 um, 1 um to 8 um long) brought the shift only to 3.75 mV to 7.25 mV, because the low tail still sits at the edge of saturation. No NMOS pair has the 100 mV margin at 0.395 V and ss_cold, so the low pair of comparators 1 to 4 and 12 to 15 must become PMOS, as the architecture foresees.
+The unequal tails give the two pairs unequal gm, and the threshold then moves with the input common mode once the ladder taps stay where they are. With gm_a (c + e/2) + gm_b (-c + e/2) = 0 for a common-mode error c, the threshold moves by e = 2 c (gm_b - gm_a) / (gm_a + gm_b). At ss_cold and tap 1 the tail currents give 7.4 mV for c = -30 mV, and the offset bench with the ladder held (`--param ladder=0.6`) gives 7.25 mV on the schematic and up to 8.75 mV after extraction. That is 0.175 LSB of the 0.25 LSB threshold_error row, and more than the 5 mV of overdrive that the decision row allows. Tails of 16 um to 96 um width and 1 um to 8 um length left the shift at ss_cold and tap 1 between 3.75 mV and 10.25 mV, because the low tail still sits at the edge of saturation. No NMOS pair has the 100 mV margin at 0.395 V and ss_cold. By hand (0.29 V of Vgs, 100 mV above a Vdsat of about 0.1 V) an NMOS pair needs a level of about 0.5 V, so the low pair of roughly comparators 1 to 4 and 12 to 15 must become PMOS, as the architecture foresees.
 
 ## Memory
 
@@ -100,16 +100,22 @@ The own row decision_time holds this case. benches/comparator_decision.sp lets t
 
 ## Redesign study
 
-Three candidates were simulated on the schematic at tt and ss_cold, then at ff_hot, with benches/comparator_decision.sp, the offset bench with the ladder held, and benches/comparator_power.sp. The offset sigma of each comes from 40 seeded mismatch samples at tap 8 (`nunquant.spice.run_deck(..., seed=N)` over seeds 1 to 40). The same procedure on the present cell gives 5.80 mV at tt, as `signoff sim` does on the schematic.
+The candidates were simulated on the schematic at tt and ss_cold, then at ff_hot, with benches/comparator_decision.sp, the offset bench with the ladder held (`--param ladder=0.6`), and benches/comparator_power.sp. The offset sigma comes from 40 seeded mismatch samples at tap 8 (`nunquant.spice.run_deck(..., seed=N)` over seeds 1 to 40). The same procedure on the present cell gives 5.80 mV at tt, as `signoff sim` does on the schematic. The netlists of the candidates are kept in tests/cases/.
 
-| candidate | decision after a full-scale step | threshold shift, taps 1 and 15, 30 mV of common mode | offset sigma, tap 8 | supply current, tt | size |
+| candidate | decisions after a full-scale step, of 36 | threshold shift, taps 1 and 15, 30 mV of common mode | offset sigma, tap 8 | supply current, tt | size |
 |---|---|---|---|---|---|
-| present cell: static preamplifier, StrongARM, SR latch | none of 36 at tt, ss_cold and ff_hot | 3.75 mV (ff_hot) to 7.75 mV (ss_cold) | 5.80 mV (tt), 6.22 mV (ss_cold) | 94 uA | 36 devices, 192 um2 of input gate |
-| double-tail latch with both pairs in the dynamic first stage (tests/cases/comparator_double_tail.spice) | 24 of 36, 0.25 ns to 0.77 ns; the 12 others lost at taps 1 and 15 | 23.25 mV (ff_hot) to 49.25 mV (ss_cold) | 27.9 mV (tt), 23.7 mV (ss_cold) | 92 uA | 34 devices, 16 um2 of input gate |
-CANDIDATE_C
-The double-tail latch forgets the previous sample, because every node of its first stage is precharged each cycle, and it decides in 0.25 ns to 0.77 ns. Its input devices have grounded sources, so the pair at 0.425 V and the pair at 0.775 V have very different gm, and the threshold moves by nearly twice the common-mode error (e = 2 c for gm_a much smaller than gm_b). At ss_cold that is 49 mV, one LSB, which would fail threshold_error many times over. As sized, its small latch devices also give 28 mV of offset sigma. It is kept as a test case of the decision bench, not as a design.
+| present cell: static preamplifier, StrongARM, SR latch | none | 3.75 mV (ff_hot) to 7.75 mV (ss_cold) | 5.80 mV (tt), 6.22 mV (ss_cold) | 94 uA | 36 devices, 192 um2 of input gate |
+| double-tail latch with both pairs in the dynamic first stage (comparator_double_tail.spice) | 24, in 0.25 ns to 0.77 ns; the others lost at taps 1 and 15 | 23.25 mV (ff_hot) to 49.25 mV (ss_cold) | 27.9 mV (tt), 23.7 mV (ss_cold) | 92 uA | 34 devices, 16 um2 of input gate |
+| present cell with tails and preamplifier outputs pulled low and the loads cut from the decision to the next reset, 16 um / 1 um input devices (comparator_reset_tails.spice) | 24 reached, in 0.25 ns to 0.94 ns, 19 of them within 0.8 ns; the 12 lost are the cases where the shift works against the overdrive | 12 mV to 20 mV from the second decision of a clocked run | not run | 242 uA | 47 devices, 64 um2 of input gate |
+| present cell with each tail source in series with an NMOS of 48 um / 1 um gated by the other pair's tap (comparator_cross_cascode.spice) | 2 (ss_cold, 0.52 ns and 0.65 ns) | 0.25 mV to 1.75 mV | not run | 93 uA | 38 devices, 288 um2 of input and series gate |
 
-The present cell stays the signed-off comparator. A cell without memory that keeps the threshold within a few millivolts needs equal tail currents in both pairs, and so a PMOS pair for the low level, together with a tail that cannot be left high by the previous sample. The row decision_time and the memory case stay on the pending list until such a cell is drawn.
+The double-tail latch forgets the previous sample, because every node of its first stage is precharged each cycle. Its input devices have grounded sources, so the pair at 0.425 V and the pair at 0.775 V have very different gm, and the threshold moves by nearly twice the common-mode error (e = 2 c for gm_a much smaller than gm_b), one LSB at ss_cold. As sized, its small latch devices also give 28 mV of offset sigma.
+
+Pulling the tails low after the decision removes the memory at tap 8, but it drives the input devices into strong inversion. On release the tails and the preamplifier outputs must recharge the inverted channels, and that charge differs between the low and the high pair, so the next decision carries a threshold shift of 12 mV to 20 mV that depends on the common mode. The same recharge raises the supply current to 242 uA and draws 35 fC to 97 fC from refp, refn and vip in each cycle. The figures of this candidate, apart from the decisions, come from the study runs of this session with a variant of the offset bench that reads the second decision after one reset cycle; that variant is not kept.
+
+The series device under each tail holds the drains of both tail sources at about the same voltage, because each is pulled down to the low pair's level, so the two tails carry equal currents and the threshold shift falls to 1.75 mV or less. Both sources then sit below saturation, so it does not meet the headroom rule either, and it does nothing for the memory.
+
+The present cell stays the signed-off comparator. A cell without memory that keeps the threshold within a few millivolts needs equal tail currents in both pairs and a tail that the previous sample cannot leave high, without driving the input devices into strong inversion. The next candidate is a tail pull-down that acts only while its own pair carries no current, sensed from a small copy of the pair, together with equal tail drains. The row decision_time and the memory case stay on the pending list until such a cell is drawn.
 
 ## Layout
 
