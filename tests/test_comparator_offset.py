@@ -27,13 +27,9 @@ def wrapped(folder, core_path, shift_v, clock="clk"):
     return [core_path, path]
 
 
-def offset(netlists, workdir, tap=8, corner="tt"):
-    figures, _ = spice.run_deck("benches/comparator_offset.sp", netlists, spice.corners()[corner], workdir, {"tap": tap})
-    return figures
-
-
-def offset_at(netlist, workdir, corner, **params):
-    figures, _ = spice.run_deck("benches/comparator_offset.sp", [netlist], corner, workdir, params)
+def offset(netlists, workdir, tap=8, corner="tt", seed=None, **params):
+    figures, _ = spice.run_deck("benches/comparator_offset.sp", netlists, spice.corners()[corner], workdir,
+                                {"tap": tap, **params}, seed=seed)
     return figures
 
 
@@ -72,10 +68,8 @@ def test_two_runs_of_one_sample_agree(core, tmp_path):
 def test_one_mismatch_sample_repeats(core, tmp_path):
     # the gating benches carry no noise source, so one seed gives one figure however often it runs
     _, netlist, _ = core
-    corner = spice.corners()["tt"]
-    runs = [spice.run_deck("benches/comparator_offset.sp", [netlist], corner, tmp_path / name, {"tap": 1}, seed=7)[0]
-            for name in ("first", "second")]
-    other, _ = spice.run_deck("benches/comparator_offset.sp", [netlist], corner, tmp_path / "other", {"tap": 1}, seed=8)
+    runs = [offset([netlist], tmp_path / name, tap=1, seed=7) for name in ("first", "second")]
+    other = offset([netlist], tmp_path / "other", tap=1, seed=8)
     assert runs[0]["offset_mv"] == runs[1]["offset_mv"]
     assert other["offset_mv"] != runs[0]["offset_mv"]
 
@@ -84,10 +78,9 @@ def test_the_common_mode_shift_of_the_threshold_follows_the_tail_currents(core, 
     # by hand: with the taps held and the input 30 mV low, gm_a (c + e/2) + gm_b (-c + e/2) = 0 gives
     # e = 2 c (gm_b - gm_a) / (gm_a + gm_b), and in weak inversion gm follows the tail current
     _, netlist, _ = core
-    corner = spice.corners()["ss_cold"]
-    op, _ = spice.run_deck("benches/comparator_op.sp", [netlist], corner, tmp_path / "op", {"tap": 1})
+    op, _ = spice.run_deck("benches/comparator_op.sp", [netlist], spice.corners()["ss_cold"], tmp_path / "op", {"tap": 1})
     low, high = op["tail_a_ua"], op["tail_b_ua"]
     expected = 2 * -30.0 * (high - low) / (high + low)
-    figures = offset_at(netlist, tmp_path / "shift", corner, tap=1, vcm=0.57, ladder=0.6)
+    figures = offset([netlist], tmp_path / "shift", tap=1, corner="ss_cold", vcm=0.57, ladder=0.6)
     assert figures["refp_v"] == pytest.approx(0.425)
     assert figures["offset_mv"] == pytest.approx(expected, rel=0.3)

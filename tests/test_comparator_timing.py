@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from conftest import xschem_netlist
@@ -15,6 +17,15 @@ CLOCK_HELD_LOW = """\
 xcore vdd vss vip vin refp refn ibias vss q qb comparator_core
 .ends
 """
+
+
+def clock_held_low(netlist, folder):
+    """The comparator with its clk input tied to vss, as two netlists."""
+    core = folder / "core.spice"
+    core.write_text(Path(netlist).read_text().replace(".subckt comparator ", ".subckt comparator_core "))
+    wrapper = folder / "wrapper.spice"
+    wrapper.write_text(CLOCK_HELD_LOW)
+    return [core, wrapper]
 
 
 def hold_run(netlist, workdir, corner, **params):
@@ -67,11 +78,7 @@ def test_a_decision_on_the_wrong_side_prints_no_figure(tmp_path):
 
 
 def test_a_comparator_that_never_decides_prints_no_figure(tmp_path):
-    core = tmp_path / "core.spice"
-    core.write_text(open(DOUBLE_TAIL).read().replace(".subckt comparator ", ".subckt comparator_core "))
-    wrapper = tmp_path / "wrapper.spice"
-    wrapper.write_text(CLOCK_HELD_LOW)
-    assert "decision_ns" not in decision_run([core, wrapper], tmp_path / "run", "tt", tap=8)
+    assert "decision_ns" not in decision_run(clock_held_low(DOUBLE_TAIL, tmp_path), tmp_path / "run", "tt", tap=8)
 
 
 @pytest.mark.xfail(reason="listed miss: the tail of the pair whose gate fell slews on 10 uA, so q never changes "
@@ -84,12 +91,9 @@ def test_the_comparator_decides_after_a_full_scale_step(netlist, tmp_path, direc
 
 def test_supply_current_without_clock_is_the_three_bias_branches(netlist, tmp_path):
     # by hand: ibias and the two tails mirrored one to one, 10 uA each; the clocked latch only adds to it
-    core = tmp_path / "core.spice"
-    core.write_text(netlist.read_text().replace(".subckt comparator ", ".subckt comparator_core "))
-    wrapper = tmp_path / "wrapper.spice"
-    wrapper.write_text(CLOCK_HELD_LOW)
     corner = spice.corners()["tt"]
-    still, _ = spice.run_deck("benches/comparator_power.sp", [core, wrapper], corner, tmp_path / "still", {"tap": 8})
+    still, _ = spice.run_deck("benches/comparator_power.sp", clock_held_low(netlist, tmp_path), corner,
+                              tmp_path / "still", {"tap": 8})
     clocked, _ = spice.run_deck("benches/comparator_power.sp", [netlist], corner, tmp_path / "clocked", {"tap": 8})
     assert still["supply_ua"] == pytest.approx(30.0, rel=0.1)
     assert clocked["supply_ua"] > still["supply_ua"] + 20
