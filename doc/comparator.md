@@ -100,7 +100,7 @@ The own row decision_time holds this case. benches/comparator_decision.sp lets t
 
 ## Redesign study
 
-The candidates were simulated on the schematic at tt and ss_cold, then at ff_hot, with benches/comparator_decision.sp, the offset bench with the ladder held (`--param ladder=0.6`), and benches/comparator_power.sp. The offset sigma comes from 40 seeded mismatch samples at tap 8 (`nunquant.spice.run_deck(..., seed=N)` over seeds 1 to 40). The same procedure on the present cell gives 5.80 mV at tt, as `signoff sim` does on the schematic. The netlists of the candidates are kept in tests/cases/.
+The candidates were simulated on the schematic at tt and ss_cold, then at ff_hot, with benches/comparator_decision.sp, the offset bench with the ladder held (`--param ladder=0.6`), and benches/comparator_power.sp. The offset sigma comes from 40 seeded mismatch samples at tap 8 (`nunquant.spice.run_deck(..., seed=N)` over seeds 1 to 40). The same procedure on the present cell gives 5.80 mV at tt, as `signoff sim` does on the schematic. The netlists of the candidates are kept in tests/cases/, and `nunquant sim DECK --netlist tests/cases/NAME.spice --param ...` reruns any of their benches.
 
 | candidate | decisions after a full-scale step, of 36 | threshold shift, taps 1 and 15, 30 mV of common mode | offset sigma, tap 8 | supply current, tt | size |
 |---|---|---|---|---|---|
@@ -108,6 +108,8 @@ The candidates were simulated on the schematic at tt and ss_cold, then at ff_hot
 | double-tail latch with both pairs in the dynamic first stage (comparator_double_tail.spice) | 24, in 0.25 ns to 0.77 ns; the others lost at taps 1 and 15 | 23.25 mV (ff_hot) to 49.25 mV (ss_cold) | 27.9 mV (tt), 23.7 mV (ss_cold) | 92 uA | 34 devices, 16 um2 of input gate |
 | present cell with tails and preamplifier outputs pulled low and the loads cut from the decision to the next reset, 16 um / 1 um input devices (comparator_reset_tails.spice) | 24 reached, in 0.25 ns to 0.94 ns, 19 of them within 0.8 ns; the 12 lost are the cases where the shift works against the overdrive | 12 mV to 20 mV from the second decision of a clocked run | not run | 242 uA | 47 devices, 64 um2 of input gate |
 | present cell with each tail source in series with an NMOS of 48 um / 1 um gated by the other pair's tap (comparator_cross_cascode.spice) | 2 (ss_cold, 0.52 ns and 0.65 ns) | 0.25 mV to 1.75 mV | not run | 93 uA | 38 devices, 288 um2 of input and series gate |
+| input sampled on two 150 fF cap_cmim capacitors whose bottom plates move from vip and vin to refp and refn after the sampling edge, top plates reset to vdd, StrongARM and SR latch as in the present cell (comparator_charge_redistribution.spice) | 15 (4 at tt, 3 at ss_cold, 8 at ff_hot), in 0.39 ns to 0.94 ns | 20.25 mV to 52.25 mV off threshold at taps 1 and 15 already at vcm 0.6 V, moving by up to 17.5 mV over 60 mV of common mode | 28.1 mV (tt), 30.9 mV (ss_cold) | 166 uA | 46 transistors and 2 capacitors, 200 um2 of capacitor |
+| present cell with both tails pulled down by a 2 um / 0.13 um NMOS for about 0.3 ns after each falling edge, from a pulse generator of a three-inverter delay and a NOR gate (comparator_tail_pulse.spice) | 24 (8 at each corner), in up to 0.45 ns (tt), 0.86 ns (ss_cold) and 0.33 ns (ff_hot); the 12 lost are the cases where the shift works against the overdrive | 3.75 mV (ff_hot) to 7.75 mV (ss_cold), as the present cell | 5.72 mV (tt) | 206 uA | 48 devices, 192 um2 of input gate |
 
 The double-tail latch forgets the previous sample, because every node of its first stage is precharged each cycle. Its input devices have grounded sources, so the pair at 0.425 V and the pair at 0.775 V have very different gm, and the threshold moves by nearly twice the common-mode error (e = 2 c for gm_a much smaller than gm_b), one LSB at ss_cold. As sized, its small latch devices also give 28 mV of offset sigma.
 
@@ -115,7 +117,18 @@ Pulling the tails low after the decision removes the memory at tap 8, but it dri
 
 The series device under each tail holds the drains of both tail sources at about the same voltage, because each is pulled down to the low pair's level, so the two tails carry equal currents and the threshold shift falls to 1.75 mV or less. Both sources then sit below saturation, so it does not meet the headroom rule either, and it does nothing for the memory.
 
-The present cell stays the signed-off comparator. A cell without memory that keeps the threshold within a few millivolts needs equal tail currents in both pairs and a tail that the previous sample cannot leave high, without driving the input devices into strong inversion. The next candidate is a tail pull-down that acts only while its own pair carries no current, sensed from a small copy of the pair, together with equal tail drains. The row decision_time and the memory case stay on the pending list until such a cell is drawn.
+The capacitor candidate keeps no static current and resets every node that could hold the last sample, but its switches pass mid-scale voltages. A transmission gate of 1 um NMOS and 1 um PMOS passing 10 mV at 0.57 V measures 74 kOhm at ss_cold against 6.2 kOhm at tt and 2.3 kOhm at ff_hot (ngspice operating points of the study, at 0.4 V it is 5.0 kOhm at ss_cold). A bottom plate of 150 fF that must follow vip to 0.5 mV in the 0.9 ns before the sampling edge needs a time constant of 0.13 ns, so each of the four switches would need about 85 um of each device at ss_cold. With 4 um and 8 um switches the bottom plates do not settle at tt or ss_cold, and wider switches make it worse, because the StrongARM's kickback through the floating top plates drags both bottom plates down by about 0.2 V and they recover through switches of unequal resistance at refp and refn. That common-mode kick becomes a differential error of up to 20 mV during the decision, which gives the offsets of up to 52 mV at taps 1 and 15. Without a gain stage in front of it, the StrongARM's own mismatch reaches the input at 28 mV sigma.
+
+The tail pulse attacks the cause of the memory directly. Each falling edge pulls both tails well below their operating level, so every pair afterwards recovers from below, where its devices conduct strongly, and the preamplifier outputs are drawn together by the large currents of that recovery. Every case is then decided at every corner except the 12 at taps 1 and 15 in which the static shift of C-6 (3.75 mV to 7.75 mV) works against the 5 mV overdrive, and the pulse does nothing while the clock stands still, so the offset bench reads nearly the present cell's figures (5.72 mV of sigma against 5.80 mV at tt). Variants of the study show the limits of this fix. A weaker pull-down (1 um instead of 2 um) decides 6, 6 and 2 of 12 cases at tt, ss_cold and ff_hot, a longer pulse (delay devices of 0.7 um instead of 0.4 um) decides 6 of 12 at ss_cold, and input devices of 16 um / 0.5 um speed the recovery only to 0.80 ns at ss_cold while raising the offset sigma to 7.8 mV (tt) and 9.2 mV (ss_cold). A boost current mirrored from ibias instead of the plain pull-down decides the same 24 cases. In every variant the supply current rises to 150 uA to 250 uA, of which the pulse generator itself takes 13 uA to 23 uA at tt and the rest is the charge with which the pairs refill their tails from the loads, so fifteen such comparators would draw about 3 mA, the whole supply_current row. A variant with series devices under the tails as in the third candidate (32 um / 0.5 um, with input devices of 16 um / 0.5 um and both outputs pulled to vdd during the pulse) holds the static shift within 1.75 mV, but loses the 12 cases at taps 1 and 15 and vcm 0.57 V instead. The low pair's tail then recovers from the pulse with a time constant of about 0.4 ns (tt, tap 1), which fits the channel capacitance of its strongly inverted series device.
+
+The present cell stays the signed-off comparator, because none of the five candidates is free of memory without breaking the threshold rows or the current budget. Each kind fails for a reason that sizing cannot remove at ss_cold and 1.14 V, where the pairs sit between 0.395 V and 0.805 V:
+
+- A static preamplifier needs its tail to settle to a few percent within 1.0 ns, because 30 mV of common mode moves the threshold by 2c (g_a - g_b) / (g_a + g_b). Its tail capacitance grows with the input width and its current with the width times the density, so both the slewing time C dV / I and the settling time constant C n U_T / I fall only with a higher current density. At 10 uA and 145 fF they are 2.9 ns for 0.2 V and 0.48 ns. The density is capped by the headroom rule, which the low pair already misses by 2.2 mV at ss_cold. A PMOS pair does not lift the cap near mid-scale, because at a 0.57 V gate and 1.14 V its source may sit only 0.37 V above the gate, just as an NMOS source may sit only 0.37 V below it. A pulse can replace the slewing, but the pulses of the study double the supply current.
+- The remaining misses of the pulsed cell are the static shift of C-6, which comes from the low pair's tail at taps 1 and 15 and ss_cold. It needs PMOS pairs wherever the pair level is low, summed into the loads through a folded branch, as the plan foresees where no NMOS solution exists; the folding mirrors add nodes whose current falls to zero for a full-scale input and must slew back.
+- A dynamic first stage has no tail to settle, but its pairs take their gm from their own gate levels, so the low and the high pair differ in gm by far more than a few percent.
+- A sampled input removes the levels from the pairs, but its switches must pass mid-scale voltages, where they are slowest at ss_cold.
+
+The row decision_time therefore stays unmet with the analysis above and the five recorded candidates. The present cell gives no figure, and the best candidates decide 24 of the 36 cases. The next step is the plan's own remedy for the low pairs (PMOS pairs with a folded branch for comparators 1 to 4 and 12 to 15) together with a tail pulse, judged on its supply current.
 
 ## Layout
 
