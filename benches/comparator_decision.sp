@@ -4,6 +4,8 @@
 .param dir=1
 .param overdrive=0.005
 .param swing=0.4
+* start of the 50 ps step, the falling edge 1.0 ns before the sampling edge
+.param step=1.5n
 .param shift={(tap-8)*0.025}
 .param before={-dir*swing}
 .param after={2*shift+dir*overdrive}
@@ -13,7 +15,7 @@ vss vss 0 0
 vsense sense 0 {dir}
 ibias vdd ibias 10u
 * the ladder taps stay where the ladder puts them, the input common mode moves
-vd vd 0 pwl(0 {before} 1.5n {before} 1.55n {after})
+vd vd 0 pwl(0 {before} {step} {before} {step+50p} {after})
 evip vip 0 vol='vcm+v(vd)/2'
 evin vin 0 vol='vcm-v(vd)/2'
 vrefp refp 0 {0.6+shift}

@@ -97,3 +97,32 @@ def test_supply_current_without_clock_is_the_three_bias_branches(netlist, tmp_pa
     clocked, _ = spice.run_deck("benches/comparator_power.sp", [netlist], corner, tmp_path / "clocked", {"tap": 8})
     assert still["supply_ua"] == pytest.approx(30.0, rel=0.1)
     assert clocked["supply_ua"] > still["supply_ua"] + 20
+
+
+def setup_run(netlists, workdir, corner, **params):
+    figures, _ = spice.run_deck("benches/comparator_setup.sp", netlists, spice.corners()[corner], workdir, params)
+    return figures
+
+
+def test_setup_time_agrees_with_the_decision_bench(netlist, tmp_path):
+    # the latest passing step found by the bisection decides in the decision bench, 20 ps later it does not
+    setup = setup_run([netlist], tmp_path / "setup", "tt", tap=8, swing=0.01)["setup_ns"]
+    assert 0.5 < setup < 1.5
+    latest = 2.525 - setup
+    assert "decision_ns" in decision_run([netlist], tmp_path / "in_time", "tt", tap=8, swing=0.01, step=f"{latest:.4f}n")
+    assert "decision_ns" not in decision_run([netlist], tmp_path / "late", "tt", tap=8, swing=0.01,
+                                             step=f"{latest + 0.02:.4f}n")
+
+
+def test_setup_time_grows_with_the_step(netlist, tmp_path):
+    small = setup_run([netlist], tmp_path / "small", "tt", tap=8, swing=0.01)["setup_ns"]
+    large = setup_run([netlist], tmp_path / "large", "tt", tap=8, swing=0.05)["setup_ns"]
+    assert large > small + 0.2
+
+
+def test_a_comparator_without_memory_needs_little_setup_after_a_full_scale_step(tmp_path):
+    assert setup_run([DOUBLE_TAIL], tmp_path, "tt", tap=8, swing=0.4)["setup_ns"] < 0.3
+
+
+def test_setup_time_of_a_comparator_that_never_decides_prints_no_figure(tmp_path):
+    assert "setup_ns" not in setup_run(clock_held_low(DOUBLE_TAIL, tmp_path), tmp_path / "run", "tt", tap=8)

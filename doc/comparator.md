@@ -80,9 +80,19 @@ The overdrive sweep at tap 8 on the extracted cell, each decision after a cycle 
 | input hold time after the sampling edge, full-scale reversal, taps 1, 8 and 15 | under 4 ps at tt, ss_cold and ff_hot | `nunquant sim benches/comparator_hold.sp --param tap=1,8,15` on both netlists |
 | decision time, 5 mV after a cycle 5 mV on the other side | 0.64 ns at ss_cold, extracted | the same |
 | decision after a full-scale step | not reached at any corner | `signoff sim signoff/backend.toml comparator_decision` |
+| setup time after a step, tap 8 | table below | `nunquant sim benches/comparator_setup.sp --netlist build/extracted/comparator.spice --param tap=8 --param dir=1,-1 --param swing=0.01,0.02,0.05,0.1,0.2,0.4` |
 | average supply current at 500 MHz, tt, ibias included | 85 uA extracted (94 uA schematic) | `nunquant sim benches/comparator_power.sp --corner tt --param tap=8` |
 | offset sigma at tt, taps 1, 8 and 15 | 4.4 mV to 4.5 mV extracted | `signoff run signoff/backend.toml` |
 | bounding box | 25.86 um x 28.25 um | the same |
+
+The setup time is the time from the start of the input's last step to the sampling edge (clk at half supply) that the extracted cell needs to decide 5 mV past threshold 8 correctly. The step comes from the far side (vip - vin at minus the step, then 5 mV above the threshold, or the mirror image), and the first figure of each pair is for a decision above the threshold. No figure means that even a step 1.9 ns before the edge is too late.
+
+| step | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 mV | 1.35 ns, 1.38 ns | 1.15 ns, 1.63 ns | 1.47 ns, 1.56 ns |
+| 20 mV | 1.60 ns, 1.63 ns | 1.41 ns, 1.90 ns | 1.72 ns, 1.80 ns |
+| 50 mV | none | 1.84 ns, none | none |
+| 100 mV to 400 mV | none | none | none |
 
 Fifteen comparators draw 1.28 mA of the 3.0 mA supply_current row at tt. For the S/H minimum-delay rule of R2-1, the hold time is the comparator's share; the quantizer's clock-buffer delay is added to it when the quantizer is drawn.
 
@@ -94,7 +104,12 @@ The unequal tails give the two pairs unequal gm, and the threshold then moves wi
 
 ## Memory
 
-The hold time is short because the preamplifier's own delay keeps the latch input still for a while after the comparator's input has moved. The same delay is the cell's main weakness. After a cycle at the far end of the full scale, the tail node of the pair whose gate fell must slew down on its 10 uA across about 145 fF (the intrinsic and overlap capacitance of the 48 um input devices, at tt and tap 1), which takes about 5 ns for 0.375 V. The preamplifier output is then still on the wrong side at the next edge, and the 5 mV decision is lost.
+The hold time is short because the preamplifier's own delay keeps the latch input still for a while after the comparator's input has moved. The same delay is the cell's main weakness, and two effects make it longer than the preamplifier's bandwidth alone (269 MHz extracted) suggests.
+
+- When the StrongARM resets at the falling edge, x1, x2 and tl rise from ground to vdd and the channels of mi1 and mi2 vanish, so op and on are kicked up together by about 190 mV (schematic, tt). The diode loads then carry less than the pair current, and op and on come back down on that current alone, by about 65 mV in the first 0.6 ns. While they do, the differential output grows only slowly, so an input step at the falling edge is still unresolved at the next sampling edge even for 10 mV at tt and ff_hot.
+- After a cycle at the far end of the full scale, the tail node of the pair whose gate fell must slew down on its 10 uA across about 145 fF (the intrinsic and overlap capacitance of the 48 um input devices, at tt and tap 1), which takes about 5 ns for 0.375 V.
+
+benches/comparator_setup.sp measures the result as a setup time. It moves the step of the decision case by bisection between 0.6 ns after the previous sampling edge and 75 ps before the next, and prints setup_ns, the time from the start of the latest step that is still decided to the sampling edge, with 7 ps of resolution. The extracted cell needs 1.15 ns to 1.63 ns after a 10 mV step and more than 1.9 ns after 50 mV at most corners (Datasheet). The test of the bench runs the decision bench once at the latest passing step, where it decides, and once 20 ps later, where it does not.
 
 The own row decision_time holds this case. benches/comparator_decision.sp lets the input stand at vip - vin = -0.4 V (or +0.4 V) until the falling edge 1.0 ns before the sampling edge, steps it with a 50 ps ramp to 5 mV above (or below) threshold k with the ladder taps held at 0.6 V +- (k - 8) x 25 mV, and prints decision_ns from clk to q at half supply only when the decision before the step and the one after it are both right. It runs on the extracted cell at every corner, taps 1, 8 and 15, vcm 0.57 and 0.63 V and both directions. The present cell gives no figure in any of the 36 runs, and the row stays on the pending list.
 
@@ -109,7 +124,7 @@ The candidates were simulated on the schematic at tt and ss_cold, then at ff_hot
 | present cell with tails and preamplifier outputs pulled low and the loads cut from the decision to the next reset, 16 um / 1 um input devices (comparator_reset_tails.spice) | 24 reached, in 0.25 ns to 0.94 ns, 19 of them within 0.8 ns; the 12 lost are the cases where the shift works against the overdrive | 12 mV to 20 mV from the second decision of a clocked run | not run | 242 uA | 47 devices, 64 um2 of input gate |
 | present cell with each tail source in series with an NMOS of 48 um / 1 um gated by the other pair's tap (comparator_cross_cascode.spice) | 2 (ss_cold, 0.52 ns and 0.65 ns) | 0.25 mV to 1.75 mV | not run | 93 uA | 38 devices, 288 um2 of input and series gate |
 | input sampled on two 150 fF cap_cmim capacitors whose bottom plates move from vip and vin to refp and refn after the sampling edge, top plates reset to vdd, StrongARM and SR latch as in the present cell (comparator_charge_redistribution.spice) | 15 (4 at tt, 3 at ss_cold, 8 at ff_hot), in 0.39 ns to 0.94 ns | 20.25 mV to 52.25 mV off threshold at taps 1 and 15 already at vcm 0.6 V, moving by up to 17.5 mV over 60 mV of common mode | 28.1 mV (tt), 30.9 mV (ss_cold) | 166 uA | 46 transistors and 2 capacitors, 200 um2 of capacitor |
-| present cell with both tails pulled down by a 2 um / 0.13 um NMOS for about 0.3 ns after each falling edge, from a pulse generator of a three-inverter delay and a NOR gate (comparator_tail_pulse.spice) | 24 (8 at each corner), in up to 0.45 ns (tt), 0.86 ns (ss_cold) and 0.33 ns (ff_hot); the 12 lost are the cases where the shift works against the overdrive | 3.75 mV (ff_hot) to 7.75 mV (ss_cold), as the present cell | 5.72 mV (tt) | 206 uA | 48 devices, 192 um2 of input gate |
+| present cell with both tails pulled down by a 2 um / 0.13 um NMOS for about 0.3 ns after each falling edge, from a pulse generator of a three-inverter delay and a NOR gate (comparator_tail_pulse.spice) | 24 (8 at each corner), in up to 0.45 ns (tt), 0.86 ns (ss_cold) and 0.33 ns (ff_hot); the 12 lost are the cases where the shift works against the overdrive | 3.75 mV (ff_hot) to 7.75 mV (ss_cold), as the present cell | 5.72 mV (tt) | 206 uA | 48 devices, 192 um2 of input gate; setup time 0.79 ns to 0.83 ns after a full-scale step (tap 8, tt and ss_cold) |
 
 The double-tail latch forgets the previous sample, because every node of its first stage is precharged each cycle. Its input devices have grounded sources, so the pair at 0.425 V and the pair at 0.775 V have very different gm, and the threshold moves by nearly twice the common-mode error (e = 2 c for gm_a much smaller than gm_b), one LSB at ss_cold. As sized, its small latch devices also give 28 mV of offset sigma.
 
@@ -119,11 +134,11 @@ The series device under each tail holds the drains of both tail sources at about
 
 The capacitor candidate keeps no static current and resets every node that could hold the last sample, but its switches pass mid-scale voltages. A transmission gate of 1 um NMOS and 1 um PMOS passing 10 mV at 0.57 V measures 74 kOhm at ss_cold against 6.2 kOhm at tt and 2.3 kOhm at ff_hot (ngspice operating points of the study, at 0.4 V it is 5.0 kOhm at ss_cold). A bottom plate of 150 fF that must follow vip to 0.5 mV in the 0.9 ns before the sampling edge needs a time constant of 0.13 ns, so each of the four switches would need about 85 um of each device at ss_cold. With 4 um and 8 um switches the bottom plates do not settle at tt or ss_cold, and wider switches make it worse, because the StrongARM's kickback through the floating top plates drags both bottom plates down by about 0.2 V and they recover through switches of unequal resistance at refp and refn. That common-mode kick becomes a differential error of up to 20 mV during the decision, which gives the offsets of up to 52 mV at taps 1 and 15. Without a gain stage in front of it, the StrongARM's own mismatch reaches the input at 28 mV sigma.
 
-The tail pulse attacks the cause of the memory directly. Each falling edge pulls both tails well below their operating level, so every pair afterwards recovers from below, where its devices conduct strongly, and the preamplifier outputs are drawn together by the large currents of that recovery. Every case is then decided at every corner except the 12 at taps 1 and 15 in which the static shift of C-6 (3.75 mV to 7.75 mV) works against the 5 mV overdrive, and the pulse does nothing while the clock stands still, so the offset bench reads nearly the present cell's figures (5.72 mV of sigma against 5.80 mV at tt). Variants of the study show the limits of this fix. A weaker pull-down (1 um instead of 2 um) decides 6, 6 and 2 of 12 cases at tt, ss_cold and ff_hot, a longer pulse (delay devices of 0.7 um instead of 0.4 um) decides 6 of 12 at ss_cold, and input devices of 16 um / 0.5 um speed the recovery only to 0.80 ns at ss_cold while raising the offset sigma to 7.8 mV (tt) and 9.2 mV (ss_cold). A boost current mirrored from ibias instead of the plain pull-down decides the same 24 cases. In every variant the supply current rises to 150 uA to 250 uA, of which the pulse generator itself takes 13 uA to 23 uA at tt and the rest is the charge with which the pairs refill their tails from the loads, so fifteen such comparators would draw about 3 mA, the whole supply_current row. A variant with series devices under the tails as in the third candidate (32 um / 0.5 um, with input devices of 16 um / 0.5 um and both outputs pulled to vdd during the pulse) holds the static shift within 1.75 mV, but loses the 12 cases at taps 1 and 15 and vcm 0.57 V instead. The low pair's tail then recovers from the pulse with a time constant of about 0.4 ns (tt, tap 1), which fits the channel capacitance of its strongly inverted series device.
+The tail pulse attacks the cause of the memory directly. Each falling edge pulls both tails well below their operating level, so every pair afterwards recovers from below, where its devices conduct strongly, and the preamplifier outputs are drawn together by the large currents of that recovery. Every case is then decided at every corner except the 12 at taps 1 and 15 in which the static shift of C-6 (3.75 mV to 7.75 mV) works against the 5 mV overdrive, and the pulse does nothing while the clock stands still, so the offset bench reads nearly the present cell's figures (5.72 mV of sigma against 5.80 mV at tt). Variants of the study show the limits of this fix. A weaker pull-down (1 um instead of 2 um) decides 6, 6 and 2 of 12 cases at tt, ss_cold and ff_hot, a longer pulse (delay devices of 0.7 um instead of 0.4 um) decides 6 of 12 at ss_cold, and input devices of 16 um / 0.5 um speed the recovery only to 0.80 ns at ss_cold while raising the offset sigma to 7.8 mV (tt) and 9.2 mV (ss_cold). A boost current mirrored from ibias instead of the plain pull-down decides the same 24 cases. In every variant the supply current rises to 150 uA to 250 uA, of which the pulse generator itself takes 13 uA to 23 uA at tt and the rest is the charge with which the pairs refill their tails from the loads, so fifteen such comparators would draw about 3 mA, the whole supply_current row. With the pulse, benches/comparator_setup.sp finds a setup time of 0.27 ns to 0.34 ns after a 10 mV step and 0.79 ns to 0.83 ns after a full-scale step (schematic, tap 8, tt and ss_cold), against 0.92 ns to 1.03 ns and more than 1.9 ns for the present schematic. Dummy devices of half the size of mi1 and mi2 on op and on, whose channels are switched by a buffered clk against the StrongARM's, cancel part of the reset kick. They bring the setup after a 10 mV step from 1.03 ns to 0.96 ns (tt) but lengthen it after 50 mV, from 1.53 ns to 1.67 ns, so they were not pursued. A variant with series devices under the tails as in the third candidate (32 um / 0.5 um, with input devices of 16 um / 0.5 um and both outputs pulled to vdd during the pulse) holds the static shift within 1.75 mV, but loses the 12 cases at taps 1 and 15 and vcm 0.57 V instead. The low pair's tail then recovers from the pulse with a time constant of about 0.4 ns (tt, tap 1), which fits the channel capacitance of its strongly inverted series device.
 
 The present cell stays the signed-off comparator, because none of the five candidates is free of memory without breaking the threshold rows or the current budget. Each kind fails for a reason that sizing cannot remove at ss_cold and 1.14 V, where the pairs sit between 0.395 V and 0.805 V:
 
-- A static preamplifier needs its tail to settle to a few percent within 1.0 ns, because 30 mV of common mode moves the threshold by 2c (g_a - g_b) / (g_a + g_b). Its tail capacitance grows with the input width and its current with the width times the density, so both the slewing time C dV / I and the settling time constant C n U_T / I fall only with a higher current density. At 10 uA and 145 fF they are 2.9 ns for 0.2 V and 0.48 ns. The density is capped by the headroom rule, which the low pair already misses by 2.2 mV at ss_cold. A PMOS pair does not lift the cap near mid-scale, because at a 0.57 V gate and 1.14 V its source may sit only 0.37 V above the gate, just as an NMOS source may sit only 0.37 V below it. A pulse can replace the slewing, but the pulses of the study double the supply current.
+- A static preamplifier needs its tail to settle to a few percent within 1.0 ns, because 30 mV of common mode moves the threshold by 2c (g_a - g_b) / (g_a + g_b). Its tail capacitance grows with the input width and its current with the width times the density, so both the slewing time C dV / I and the settling time constant C n U_T / I fall only with a higher current density. At 10 uA and 145 fF they are 2.9 ns for 0.2 V and 0.48 ns. The density is capped by the headroom rule, which the low pair already misses by 2.2 mV at ss_cold. A PMOS pair does not lift the cap near mid-scale, because at a 0.57 V gate and 1.14 V its source may sit only 0.37 V above the gate, just as an NMOS source may sit only 0.37 V below it. Small steps are limited by the outputs instead, which settle with the preamplifier's gm over its load capacitance after the reset kick of the StrongARM, so the extracted cell needs 1.15 ns to 1.63 ns even after a 10 mV step. A pulse can replace the slewing and speed the outputs, but the pulses of the study double the supply current.
 - The remaining misses of the pulsed cell are the static shift of C-6, which comes from the low pair's tail at taps 1 and 15 and ss_cold. It needs PMOS pairs wherever the pair level is low, summed into the loads through a folded branch, as the plan foresees where no NMOS solution exists; the folding mirrors add nodes whose current falls to zero for a full-scale input and must slew back.
 - A dynamic first stage has no tail to settle, but its pairs take their gm from their own gate levels, so the low and the high pair differ in gm by far more than a few percent.
 - A sampled input removes the levels from the pairs, but its switches must pass mid-scale voltages, where they are slowest at ss_cold.
