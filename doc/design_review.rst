@@ -121,7 +121,7 @@ Comparator
      - Covered by
      - Status
    * - C-1
-     - After a cycle 100 mV or more below the threshold, a 5 mV decision at the next edge is lost at every corner, because the tail of the pair whose gate fell slews on 10 uA across about 145 fF and the preamplifier is still on the wrong side. The comparator remembers the previous sample for large steps.
+     - After a cycle 100 mV or more below the threshold, a 5 mV decision at the next edge is lost at every corner, because the tail of the pair whose gate fell slews on 10 uA across about 145 fF and the preamplifier is still on the wrong side. The comparator remembers the previous sample for large steps, and for small ones too when they come at the falling edge: the extracted cell loses 5 mV after a 10 mV step there at tt and ff_hot.
      - The comparator must decide 5 mV correctly at the sampling edge after its input stood at the far end of the full scale until the falling edge before it, in both directions, at taps 1, 8 and 15, vcm 0.57 and 0.63 V and every corner, on the extracted cell.
      - The own row decision_time (benches/comparator_decision.sp); tests/test_comparator_timing.py (listed misses); the redesign study in the comparator document.
      - Unmet, listed. No decision in any of the 36 runs. None of the five candidates of the redesign study meets the rule together with C-6 and the current budget, and the comparator document (Redesign study) gives the analysis of why each kind fails at ss_cold. A tail pulse after each falling edge removes the memory, but doubles the supply current and still loses the 12 cases of C-6, so the best candidates decide 24 of 36. benches/comparator_setup.sp gives the memory as a setup time: the extracted cell needs 1.15 ns to 1.63 ns after a 10 mV step and more than 1.9 ns after 50 mV at most corners, because the StrongARM's reset kicks op and on up by about 190 mV and the diode loads recover on the pair current.
