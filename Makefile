@@ -2,9 +2,15 @@ export PDK := ihp-sg13g2
 PYTHON := .venv/bin/python
 CELLS := comparator
 
-.PHONY: all venv schematics netlists layouts signoff test pending clean
+.PHONY: all venv loop schematics netlists layouts signoff test pending clean
 
-all: netlists layouts signoff
+all: loop netlists layouts signoff
+
+# coefficients and the behavioural study, from the table cut out of the paper
+loop: venv design/loop.toml
+
+design/loop.toml doc/loop.md &: tests/fixtures/coefficient_table.toml src/nunquant/loop.py src/nunquant/modulator.py src/nunquant/templates/loop.md.j2
+	$(PYTHON) -m nunquant loop
 
 venv: .venv/.done
 

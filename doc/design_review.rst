@@ -40,8 +40,8 @@ The nine findings below were raised against the plan before any design work. The
      - serious
      - Impulse-response matching gives k2 and k4 of the ELD 0 row 5.2 % and 3.3 % away from the published table, and the published row put back into the loop gives b4 = 0.234 against 0.248.
      - The resonator order is stated (w1 on integrators 1 and 2); the two values stay listed misses and the loop is never adjusted to them.
-     - The coefficient test over the 17 values and the test that each row gives b0 to b4 back.
-     - Waiting for the loop step.
+     - ``nunquant loop`` and tests/test_loop.py: every value of the table against the 2 % bar, and each recomputed row put back into the loop. The table holds 16 coefficient values (k0 to k4 in three rows and a at ELD 1.5), one fewer than the review's count of 17.
+     - Open, listed. The calculation agrees with the review: k2 = 0.5976 (5.21 %) and k4 = 0.0319 (3.27 %) at ELD 0, and the ELD 0.5 and 1.5 rows within 1.20 %. The printed digits of the NTF allow k4 between 0.0299 and 0.0340 but not the published k2 (loop document, ELD 0 row). The published ELD 1.5 row put back gives b4 = 0.227, further off than the ELD 0 row's 0.234, so the round trip alone does not single out the ELD 0 row.
    * - DR5
      - serious
      - With the LEF written after the sign-off that checks it, a moved outline failed the lef group before the LEF was rewritten.

@@ -1,0 +1,298 @@
+"""Behavioural simulation of the CIFF modulator with its multibit quantizer."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.linalg import expm
+from scipy.signal import lfilter, ss2tf
+
+from nunquant import loop
+
+
+# a quantizer input this many full scales away means the loop has run away
+DIVERGED = 100.0
+
+
+class ModulatorError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Quantizer:
+    """Mid-rise quantizer; inputs beyond the outer thresholds give the outer level."""
+
+    bits: int = 4
+    full_scale: float = 0.8
+
+    @property
+    def step(self):
+        return self.full_scale / 2 ** self.bits
+
+    @property
+    def top(self):
+        return 2 ** (self.bits - 1) - 1
+
+    def level(self, y):
+        code = math.floor(y / self.step)
+        code = max(-self.top - 1, min(self.top, code))
+        return (code + 0.5) * self.step
+
+
+@dataclass(frozen=True)
+class Record:
+    codes: np.ndarray
+    inputs: np.ndarray
+    # the cycle at which the quantizer input passed DIVERGED full scales, or None
+    diverged_at: int | None
+
+
+def _cycle_matrices(ntf, tau_d, omega, amplitude, order):
+    """State transition over one clock cycle and the weights of the two DAC values held in it.
+
+    The state holds the four integrators and an oscillator (cos, sin) whose sine drives the first
+    integrator, so the input is integrated exactly.
+    """
+    size = 6
+    system = np.zeros((size + 1, size + 1))
+    system[:4, :4] = loop.state_matrix(ntf, order)
+    system[0, 5] = amplitude
+    system[4, 5] = -omega
+    system[5, 4] = omega
+    # the last column carries the DAC value, which enters inverted
+    system[0, size] = -1.0
+
+    def step(length):
+        return expm(system * length)
+
+    fraction = tau_d - math.floor(tau_d)
+    whole = step(1.0)
+    transition = whole[:size, :size]
+    if fraction == 0:
+        earlier = np.zeros(size)
+        later = whole[:size, size]
+    else:
+        first, second = step(fraction), step(1.0 - fraction)
+        earlier = second[:size, :size] @ first[:size, size]
+        later = second[:size, size]
+    return transition, earlier, later
+
+
+def _input_share(transition, gains, frequency, total):
+    """The sine's share of the quantizer input, which is linear and found apart from the loop."""
+    phase = 2 * math.pi * frequency * np.arange(total)
+    share = np.zeros(total)
+    for column, drive in ((4, np.cos(phase)), (5, np.sin(phase))):
+        numerator, denominator = ss2tf(transition[:4, :4], transition[:4, column:column + 1], gains[None, :], [[0.0]])
+        share += lfilter(numerator[0], denominator, drive)
+    return share
+
+
+def simulate(coefficients, ntf, amplitude, frequency, count, quantizer=Quantizer(), order="w1 first", warmup=0):
+    """Codes v and quantizer inputs y of count + warmup cycles for a sine of the given amplitude (V) and frequency.
+
+    Frequency is in cycles per clock. The DAC value of code v[n] is held from n + tau_d to n + 1 + tau_d, the
+    direct path k0 samples the DAC just before each sampling edge and the fast loop subtracts a y[n - 1].
+    """
+    if count <= 0 or warmup < 0:
+        raise ModulatorError(f"sample count {count} and warm-up {warmup} must be positive")
+    if not 0 < frequency < 0.5:
+        raise ModulatorError(f"input frequency {frequency!r} must lie between 0 and half the clock")
+    tau_d = coefficients.eld
+    delay = math.floor(tau_d)
+    total = count + warmup
+    transition, earlier, later = _cycle_matrices(ntf, tau_d, 2 * math.pi * frequency, amplitude, order)
+    gains = np.asarray(coefficients.k[1:])
+
+    from_input = _input_share(transition, gains, frequency, total)
+
+    # plain floats: numpy's call overhead dominates a four-state step
+    (p11, p12, p13, p14), (p21, p22, p23, p24), (p31, p32, p33, p34), (p41, p42, p43, p44) = transition[:4, :4].tolist()
+    e1, e2, e3, e4 = earlier[:4].tolist()
+    l1, l2, l3, l4 = later[:4].tolist()
+    g1, g2, g3, g4 = gains.tolist()
+    k0 = coefficients.k[0]
+    a = coefficients.a or 0.0
+    limit = DIVERGED * quantizer.full_scale
+    level = quantizer.level
+
+    codes = [0.0] * total
+    inputs = [0.0] * total
+    x1 = x2 = x3 = x4 = 0.0
+    previous_y = 0.0
+    for n in range(total):
+        # the DAC holds v[n - delay - 1] until the fractional edge and v[n - delay] after it
+        before = codes[n - delay - 1] if n - delay - 1 >= 0 else 0.0
+        y = from_input[n] + g1 * x1 + g2 * x2 + g3 * x3 + g4 * x4 - k0 * before - a * previous_y
+        if abs(y) > limit:
+            return Record(np.array(codes[warmup:n]), np.array(inputs[warmup:n]), n)
+        codes[n] = level(y)
+        inputs[n] = y
+        previous_y = y
+        after = codes[n - delay] if n - delay >= 0 else 0.0
+        x1, x2, x3, x4 = (p11 * x1 + p12 * x2 + p13 * x3 + p14 * x4 + e1 * before + l1 * after,
+                          p21 * x1 + p22 * x2 + p23 * x3 + p24 * x4 + e2 * before + l2 * after,
+                          p31 * x1 + p32 * x2 + p33 * x3 + p34 * x4 + e3 * before + l3 * after,
+                          p41 * x1 + p42 * x2 + p43 * x3 + p44 * x4 + e4 * before + l4 * after)
+    return Record(np.array(codes[warmup:]), np.array(inputs[warmup:]), None)
+
+
+def sqnr(codes, signal_bin, osr):
+    """Signal to in-band noise ratio in dB of a Hann-windowed record with the sine centred on signal_bin.
+
+    The signal is the main lobe (three bins); the noise is every other bin up to count / (2 osr), without the
+    two bins at dc.
+    """
+    count = len(codes)
+    edge = count // (2 * osr)
+    if not 3 < signal_bin < edge - 1:
+        raise ModulatorError(f"signal bin {signal_bin} lies outside the band of {edge} bins")
+    # the periodic Hann window; the symmetric one leaks a coherent sine 88 dB down into the band
+    window = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(count) / count)
+    spectrum = np.abs(np.fft.rfft(window * codes)) ** 2
+    signal = spectrum[signal_bin - 1:signal_bin + 2].sum()
+    noise = spectrum[2:signal_bin - 1].sum() + spectrum[signal_bin + 2:edge + 1].sum()
+    if noise <= 0:
+        raise ModulatorError("no in-band noise in the record")
+    return 10 * math.log10(signal / noise), noise
+
+
+def simulate_equivalent(coefficients, ntf, amplitude, frequency, count, quantizer=Quantizer(), order="w1 first", warmup=0):
+    """The same loop with the code fed back through L(z) of the NTF (and a z^-1 through the fast loop) instead of
+    the integrators and k0 to k4; only the input's share is taken from the coefficients."""
+    tau_d = coefficients.eld
+    total = count + warmup
+    transition, _, _ = _cycle_matrices(ntf, tau_d, 2 * math.pi * frequency, amplitude, order)
+    from_input = _input_share(transition, np.asarray(coefficients.k[1:]), frequency, total)
+    zeros = ntf.zeros_polynomial()
+    a = coefficients.a or 0.0
+    # L(z) - a z^-1 over the zeros polynomial
+    numerator = np.r_[np.asarray(ntf.b) - zeros, 0.0] - a * np.r_[0.0, zeros]
+    denominator = zeros.tolist()
+    numerator = numerator.tolist()
+    if numerator[0] != 0:
+        raise ModulatorError("L(z) must start one cycle late")
+
+    codes = [0.0] * total
+    inputs = [0.0] * total
+    fed_back = [0.0] * total
+    limit = DIVERGED * quantizer.full_scale
+    previous_y = 0.0
+    for n in range(total):
+        value = sum(numerator[j] * codes[n - j] for j in range(1, min(len(numerator), n + 1)))
+        value -= sum(denominator[j] * fed_back[n - j] for j in range(1, min(len(denominator), n + 1)))
+        fed_back[n] = value
+        y = from_input[n] - value - a * previous_y
+        if abs(y) > limit:
+            return Record(np.array(codes[warmup:n]), np.array(inputs[warmup:n]), n)
+        codes[n] = quantizer.level(y)
+        inputs[n] = y
+        previous_y = y
+    return Record(np.array(codes[warmup:]), np.array(inputs[warmup:]), None)
+
+
+# study
+
+@dataclass(frozen=True)
+class Setup:
+    """Record length, test tone and amplitude grids of the behavioural study; amplitudes are fractions of full scale / 2."""
+
+    count: int = 16384
+    warmup: int = 512
+    signal_bin: int = 109
+    amplitudes: tuple = (0.001, 0.003, 0.01, 0.03, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95)
+    # amplitudes that keep the quantizer out of overload, over which the in-band noise is averaged
+    linear: tuple = (0.1, 0.2, 0.3, 0.4, 0.5)
+    scan_start: float = 0.6
+    scan_step: float = 0.01
+    scan_count: int = 40
+    quantizer: Quantizer = Quantizer()
+
+    @property
+    def frequency(self):
+        return self.signal_bin / self.count
+
+    def volts(self, amplitude):
+        return amplitude * self.quantizer.full_scale / 2
+
+
+@dataclass(frozen=True)
+class Point:
+    amplitude: float
+    # None where the loop ran away
+    sqnr_db: float | None
+    noise: float | None
+    overloaded: bool
+
+
+def run_point(coefficients, ntf, amplitude, setup=Setup()):
+    record = simulate(coefficients, ntf, setup.volts(amplitude), setup.frequency, setup.count,
+                      setup.quantizer, warmup=setup.warmup)
+    if record.diverged_at is not None:
+        return Point(amplitude, None, None, True)
+    sqnr_db, noise = sqnr(record.codes, setup.signal_bin, ntf.osr)
+    overloaded = bool(np.max(np.abs(record.inputs)) > setup.quantizer.full_scale / 2)
+    return Point(amplitude, sqnr_db, noise, overloaded)
+
+
+def sweep(coefficients, ntf, setup=Setup()):
+    return [run_point(coefficients, ntf, amplitude, setup) for amplitude in setup.amplitudes]
+
+
+def peak(points):
+    """The point of greatest SQNR; the first of equal ones. A sweep in which every run ran away is an error."""
+    finite = [point for point in points if point.sqnr_db is not None]
+    if not finite:
+        raise ModulatorError("every run of the sweep ran away")
+    return max(finite, key=lambda point: point.sqnr_db)
+
+
+def stable_amplitudes(coefficients, ntf, setup=Setup(), run=run_point):
+    """Largest grid amplitude below the first that overloads the quantizer, and below the first that runs away.
+
+    The scan climbs from scan_start by scan_step; a loop that fails at the start or survives every step is an
+    error, because the figure is then not known.
+    """
+    without_overload = None
+    grid = [round(setup.scan_start + i * setup.scan_step, 6) for i in range(setup.scan_count + 1)]
+    for index, amplitude in enumerate(grid):
+        point = run(coefficients, ntf, amplitude, setup)
+        if point.overloaded and without_overload is None:
+            if index == 0:
+                raise ModulatorError(f"ELD {coefficients.eld:g}: the quantizer overloads already at {amplitude:g}")
+            without_overload = grid[index - 1]
+        if point.sqnr_db is None:
+            if index == 0:
+                raise ModulatorError(f"ELD {coefficients.eld:g}: the loop runs away already at {amplitude:g}")
+            return without_overload, grid[index - 1]
+    raise ModulatorError(f"ELD {coefficients.eld:g}: the loop is still bounded at {grid[-1]:g}; the scan is too short")
+
+
+def inband_noise(ntf, a=None, quantizer=Quantizer()):
+    """In-band power of white quantization noise (step^2 / 12) shaped by the NTF, times |1 + a e^-jw|^2 with the fast loop."""
+    edge = math.pi / ntf.osr
+    frequencies = np.linspace(0.0, edge, 4001)
+    shaped = np.abs(ntf.response(frequencies)) ** 2
+    if a is not None:
+        shaped = shaped * np.abs(1 + a * np.exp(-1j * frequencies)) ** 2
+    return quantizer.step ** 2 / 12 * np.trapezoid(shaped, frequencies) / math.pi
+
+
+def predicted_sqnr(ntf, amplitude, a=None, setup=Setup()):
+    """SQNR in dB of the linear model: sine power over the shaped in-band quantization noise."""
+    return 10 * math.log10(setup.volts(amplitude) ** 2 / 2 / inband_noise(ntf, a, setup.quantizer))
+
+
+def noise_increase_db(ntf, a):
+    """In-band noise of the fast-loop NTF over that of the ideal NTF, by the integral of |1 + a e^-jw|^2 |NTF|^2."""
+    return 10 * math.log10(inband_noise(ntf, a) / inband_noise(ntf))
+
+
+def measured_noise_increase_db(reference, fast, setup=Setup()):
+    """The same ratio from two sweeps, averaging the in-band noise over the linear amplitudes."""
+    def mean_noise(points):
+        chosen = [point.noise for point in points if point.amplitude in setup.linear and point.noise is not None]
+        if len(chosen) != len(setup.linear):
+            raise ModulatorError("a sweep lacks a run at one of the linear amplitudes")
+        return sum(chosen) / len(chosen)
+    return 10 * math.log10(mean_noise(fast) / mean_noise(reference))

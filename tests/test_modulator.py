@@ -1,0 +1,120 @@
+import math
+
+import numpy as np
+import pytest
+
+from nunquant import loop, modulator
+
+NTF, _ = loop.read_table()
+COEFFICIENTS = {eld: loop.solve(NTF, eld) for eld in loop.ELDS}
+SETUP = modulator.Setup()
+
+
+def test_the_quantizer_is_mid_rise_with_sixteen_levels():
+    quantizer = modulator.Quantizer()
+    assert quantizer.step == pytest.approx(0.05)
+    assert quantizer.level(0.0) == pytest.approx(0.025)
+    assert quantizer.level(-1e-9) == pytest.approx(-0.025)
+    assert quantizer.level(0.349) == pytest.approx(0.325)
+    assert quantizer.level(0.351) == pytest.approx(0.375)
+    assert quantizer.level(5.0) == pytest.approx(0.375)
+    assert quantizer.level(-5.0) == pytest.approx(-0.375)
+    levels = {quantizer.level(y) for y in np.linspace(-0.5, 0.5, 2001)}
+    assert len(levels) == 16
+
+
+def test_the_sqnr_of_a_sine_in_white_noise_matches_the_hand_figure():
+    # a sine of 0.2 V in white noise of 1 mV rms over 16384 samples: in-band noise is 1/25 of the total
+    count, signal_bin, osr = 16384, 109, 25
+    rng = np.random.default_rng(11)
+    codes = 0.2 * np.sin(2 * math.pi * signal_bin * np.arange(count) / count) + rng.normal(0, 1e-3, count)
+    expected = 10 * math.log10(0.2 ** 2 / 2 / (1e-6 / osr))
+    measured, _ = modulator.sqnr(codes, signal_bin, osr)
+    assert measured == pytest.approx(expected, abs=0.5)
+
+
+def test_a_signal_outside_the_band_is_refused():
+    with pytest.raises(modulator.ModulatorError, match="outside the band"):
+        modulator.sqnr(np.zeros(1024), 30, 25)
+
+
+def test_the_peak_is_the_greatest_in_either_order():
+    low = modulator.Point(0.5, 90.0, 1e-9, False)
+    high = modulator.Point(0.8, 95.0, 1e-9, False)
+    away = modulator.Point(0.95, None, None, True)
+    assert modulator.peak([low, high, away]) is high
+    assert modulator.peak([away, high, low]) is high
+    with pytest.raises(modulator.ModulatorError, match="every run"):
+        modulator.peak([away])
+
+
+def scripted(overload_from, runaway_from):
+    def run(coefficients, ntf, amplitude, setup):
+        overloaded = amplitude >= overload_from - 1e-9
+        if amplitude >= runaway_from - 1e-9:
+            return modulator.Point(amplitude, None, None, True)
+        return modulator.Point(amplitude, 90.0, 1e-9, overloaded)
+    return run
+
+
+def test_stable_amplitudes_stop_below_the_first_failure():
+    fast = COEFFICIENTS[1.5]
+    assert modulator.stable_amplitudes(fast, NTF, SETUP, scripted(0.75, 0.86)) == pytest.approx((0.74, 0.85))
+    # a run that runs away overloads at the same amplitude
+    assert modulator.stable_amplitudes(fast, NTF, SETUP, scripted(0.86, 0.86)) == pytest.approx((0.85, 0.85))
+    with pytest.raises(modulator.ModulatorError, match="already at 0.6"):
+        modulator.stable_amplitudes(fast, NTF, SETUP, scripted(0.6, 0.9))
+    with pytest.raises(modulator.ModulatorError, match="scan is too short"):
+        modulator.stable_amplitudes(fast, NTF, SETUP, scripted(2.0, 2.0))
+
+
+def test_a_loop_that_runs_away_is_reported():
+    record = modulator.simulate(COEFFICIENTS[1.5], NTF, SETUP.volts(0.95), SETUP.frequency, 4096)
+    assert record.diverged_at is not None and record.diverged_at < 4096
+    point = modulator.run_point(COEFFICIENTS[1.5], NTF, 0.95, SETUP)
+    assert point.sqnr_db is None and point.overloaded
+
+
+def test_the_noise_increase_integral_matches_the_dc_gain():
+    # in band the factor |1 + a e^-jw|^2 stays close to its dc value (1 + a)^2
+    a = COEFFICIENTS[1.5].a
+    assert modulator.noise_increase_db(NTF, a) == pytest.approx(20 * math.log10(1 + a), abs=0.1)
+    assert modulator.noise_increase_db(NTF, -a) < -3
+
+
+def test_simulated_sqnr_and_noise_increase_against_the_linear_model():
+    points = {eld: [modulator.run_point(COEFFICIENTS[eld], NTF, amplitude) for amplitude in SETUP.linear]
+              for eld in (0.0, 1.5)}
+    for eld, runs in points.items():
+        at_half = next(point for point in runs if point.amplitude == 0.5)
+        predicted = modulator.predicted_sqnr(NTF, 0.5, COEFFICIENTS[eld].a)
+        assert at_half.sqnr_db == pytest.approx(predicted, abs=1.5)
+    measured = modulator.measured_noise_increase_db(points[0.0], points[1.5])
+    assert measured == pytest.approx(modulator.noise_increase_db(NTF, COEFFICIENTS[1.5].a), abs=1.5)
+
+
+@pytest.mark.parametrize("eld", [0.0, 0.5])
+def test_the_equivalent_loop_gives_the_same_codes(eld):
+    arguments = (COEFFICIENTS[eld], NTF, SETUP.volts(0.5), 27 / 4096, 4096)
+    direct, equivalent = modulator.simulate(*arguments), modulator.simulate_equivalent(*arguments)
+    assert np.array_equal(direct.codes, equivalent.codes)
+    assert np.max(np.abs(direct.inputs - equivalent.inputs)) < 1e-4
+
+
+def test_the_equivalent_fast_loop_agrees_in_its_first_cycles_and_in_sqnr():
+    arguments = (COEFFICIENTS[1.5], NTF, SETUP.volts(0.5), SETUP.frequency, SETUP.count)
+    direct = modulator.simulate(*arguments, warmup=SETUP.warmup)
+    equivalent = modulator.simulate_equivalent(*arguments, warmup=SETUP.warmup)
+    start = modulator.simulate(*arguments[:4], 64), modulator.simulate_equivalent(*arguments[:4], 64)
+    assert np.array_equal(start[0].codes, start[1].codes)
+    assert modulator.sqnr(direct.codes, SETUP.signal_bin, NTF.osr)[0] == pytest.approx(
+        modulator.sqnr(equivalent.codes, SETUP.signal_bin, NTF.osr)[0], abs=1.0)
+
+
+def test_a_wrong_fast_loop_sign_shows_in_the_noise():
+    # a loop built with the fast loop's sign flipped keeps neither its NTF nor its SQNR
+    fast = COEFFICIENTS[1.5]
+    flipped = loop.Coefficients(1.5, fast.k, -fast.a)
+    right = modulator.run_point(fast, NTF, 0.3)
+    wrong = modulator.run_point(flipped, NTF, 0.3)
+    assert wrong.sqnr_db is None or wrong.sqnr_db < right.sqnr_db - 10

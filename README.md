@@ -8,7 +8,7 @@ On a fresh machine of the project's kind, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | builds the schematics, netlists and layouts from design/sizing.json and runs `signoff run signoff/backend.toml` |
+| `make` | runs the loop step, builds the schematics, netlists and layouts from design/sizing.json and runs `signoff run signoff/backend.toml` |
 | `make test` | creates the virtual environment if needed and runs the tests (pytest) |
 
 `bash .ci/run` is what CI runs: it installs what it needs, builds from source, runs `make test` and `signoff run`, prints signoff/pending and the run times.
@@ -19,12 +19,13 @@ The machine's `signoff` command is a tool that this project needs; it is not par
 
 | command | what it does |
 |---|---|
+| `nunquant loop` | solves k0 to k4 and a at ELD 0, 0.5 and 1.5 by impulse-response matching, compares them with the paper's table, runs the behavioural study and writes design/loop.toml and doc/loop.md |
 | `nunquant draw` | writes the xschem schematic and symbol of each drawn cell from design/sizing.json; bad sizing input is refused before anything is written |
 | `nunquant sim DECK` | runs a bench deck on the schematic netlist (or `--netlist`) at the specification's corners or those of `--corners-file`, for every combination of `--param` values |
 | `nunquant headroom` | Vds above Vdsat of each static current source in the comparator's signal path at taps 1, 8 and 15, input common modes 0.57 to 0.63 V and every corner; a margin under 100 mV fails |
 | `nunquant offset-budget` | the input-referred offset share of each comparator device's threshold mismatch, from the kit's Pelgrom coefficients and the offset bench |
 
-The layout generator runs as `python -m nunquant.layout.comparator` and writes build/gds/comparator.gds. The loop, budget, device characterisation, optimiser and views steps are not built yet (signoff/pending).
+The layout generator runs as `python -m nunquant.layout.comparator` and writes build/gds/comparator.gds. The budget, device characterisation, optimiser and views steps are not built yet (signoff/pending).
 
 ## Tools
 
@@ -35,10 +36,11 @@ ngspice, xschem, Magic, Netgen, KLayout and `signoff` come with the machine, as 
 | folder | contents |
 |---|---|
 | src/nunquant/ | the package: topology, draw (xschem views), layout generators, ngspice runner |
-| design/ | design/sizing.json and the generated xschem schematics and symbols |
+| design/ | design/sizing.json, the generated loop coefficients (design/loop.toml) and the generated xschem schematics and symbols |
 | benches/ | ngspice decks of the specification rows |
 | signoff/ | backend.toml, the copied limits file and pending |
 | doc/ | cell documents and the design review table |
-| tests/ | pytest |
+| tests/ | pytest; tests/fixtures/ holds the coefficient table cut from the paper |
+| tools/ | tools/cut_coefficient_table.py, which cuts that table from the reference copy |
 
 The limits file signoff/backend.limits.toml is a copy of the project's locked specification, made by `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
