@@ -1,3 +1,4 @@
+import functools
 import math
 
 import numpy as np
@@ -118,3 +119,12 @@ def test_a_wrong_fast_loop_sign_shows_in_the_noise():
     right = modulator.run_point(fast, NTF, 0.3)
     wrong = modulator.run_point(flipped, NTF, 0.3)
     assert wrong.sqnr_db is None or wrong.sqnr_db < right.sqnr_db - 10
+
+
+def test_the_stable_amplitudes_of_the_fast_loop_against_the_equivalent_loop():
+    # the two simulations part after the first cycles (loop document), so the figures may differ by a grid step or two
+    fast = COEFFICIENTS[1.5]
+    direct = modulator.stable_amplitudes(fast, NTF, SETUP)
+    equivalent = modulator.stable_amplitudes(fast, NTF, SETUP,
+                                             functools.partial(modulator.run_point, simulator=modulator.simulate_equivalent))
+    assert equivalent == pytest.approx(direct, abs=0.025)

@@ -225,8 +225,8 @@ class Point:
     overloaded: bool
 
 
-def run_point(coefficients, ntf, amplitude, setup=Setup()):
-    record = simulate(coefficients, ntf, setup.volts(amplitude), setup.frequency, setup.count,
+def run_point(coefficients, ntf, amplitude, setup=Setup(), simulator=simulate):
+    record = simulator(coefficients, ntf, setup.volts(amplitude), setup.frequency, setup.count,
                       setup.quantizer, warmup=setup.warmup)
     if record.diverged_at is not None:
         return Point(amplitude, None, None, True)

@@ -76,7 +76,7 @@ The modulator is simulated with the recomputed coefficients and a 4-bit mid-rise
 | 0.5 | 105.1 | 0.9 | 0.85 | 0.87 | 0.92 |
 | 1.5 | 96.9 | 0.8 | 0.74 | 0.75 | 0.85 |
 
-The amplitude without overload is the largest of a grid from 0.6 in steps of 0.01 below the first at which the quantizer input leaves ±0.4 V. The bounded amplitude is the largest below the first at which the loop runs away. The paper's stable amplitudes (Section IV) differ from the first reading by at most 0.02. They are comparisons only, and the figures of this study move by about one grid step when the record or the sine changes.
+The amplitude without overload is the largest of a grid from 0.6 in steps of 0.01 below the first at which the quantizer input leaves ±0.4 V. The bounded amplitude is the largest below the first at which the loop runs away. The paper's stable amplitudes (Section IV) differ from the first reading by at most 0.02. They are comparisons only, and the figures of this study move by one or two grid steps when the record, the sine or the simulation method changes.
 
 SQNR against amplitude (dB):
 
