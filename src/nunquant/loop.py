@@ -251,9 +251,9 @@ def loop_response(coefficients, ntf, count, order="w1 first", inversion=-1.0):
 def ntf_denominator(coefficients, ntf, order="w1 first"):
     """b0 to b4 that the coefficients give in the loop, and the largest term beyond b4, which must be zero."""
     count = MATCHED_SAMPLES
-    loop = -loop_response(coefficients, ntf, count, order)
+    gain = -loop_response(coefficients, ntf, count, order)
     zeros = ntf.zeros_polynomial()
-    numerator = np.convolve(loop, zeros)[:count]
+    numerator = np.convolve(gain, zeros)[:count]
     b = zeros + numerator[:5]
     return tuple(float(v) for v in b), float(np.max(np.abs(numerator[5:])))
 
