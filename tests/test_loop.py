@@ -155,3 +155,12 @@ def test_the_paper_figures_are_read_and_a_missing_one_fails(tmp_path):
     path.write_text(GOOD.split("[figures]")[0])
     with pytest.raises(loop.LoopError, match=r"no \[figures\] section"):
         loop.read_paper_figures(path)
+
+
+def test_the_rounding_ranges_hold_the_central_values():
+    central = RECOMPUTED[0.0].as_dict()
+    for name, (low, high) in loop.rounding_range(NTF, 0.0).items():
+        assert low < central[name] < high
+    b, low, high = loop.published_denominator_range(NTF, 0.0, PUBLISHED[0.0])
+    assert all(lo <= value <= hi for lo, value, hi in zip(low, b, high))
+    assert low[4] < high[4]

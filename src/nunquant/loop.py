@@ -412,7 +412,10 @@ def run(table=TABLE, setup=None):
     for eld, coefficients in recomputed.items():
         points = modulator.sweep(coefficients, ntf, setup)
         without_overload, bounded = modulator.stable_amplitudes(coefficients, ntf, setup)
-        check = next(point for point in points if point.amplitude == 0.5)
+        check = [point for point in points if point.amplitude == 0.5]
+        if not check or check[0].sqnr_db is None:
+            raise modulator.ModulatorError(f"ELD {eld:g}: the sweep has no bounded run at amplitude 0.5")
+        check = check[0]
         studies[eld] = Study(eld, points, modulator.peak(points), without_overload, bounded,
                              modulator.predicted_sqnr(ntf, 0.5, coefficients.a, setup), check.sqnr_db)
     increase = {
