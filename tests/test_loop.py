@@ -46,12 +46,16 @@ def test_each_row_gives_the_ntf_back(eld):
     assert rest < 1e-9
 
 
-def test_the_fast_loop_puts_the_extra_zero_at_minus_a():
+def test_the_fast_loop_keeps_the_ideal_poles_and_a_zero_at_minus_a():
     fast = RECOMPUTED[1.5]
-    assert loop.extra_zero(fast, NTF) == pytest.approx(-fast.a, abs=1e-6)
-    # a wrong a moves the zero with it, while the rest of the loop stays
-    shifted = loop.Coefficients(1.5, fast.k, fast.a * 1.1)
-    assert loop.extra_zero(shifted, NTF) == pytest.approx(-1.1 * fast.a, abs=1e-6)
+    check = loop.check_ntf(fast, NTF)
+    assert check.zero == pytest.approx(-fast.a, abs=1e-6)
+    assert check.pole_error < 1e-6 and check.clearance > 0.5
+    # a wrong a leaves the zero at -a by construction but adds a fifth pole
+    with pytest.raises(loop.LoopError, match="has 5 poles, NTF_ideal 4"):
+        loop.check_ntf(loop.Coefficients(1.5, fast.k, fast.a * 1.1), NTF)
+    with pytest.raises(loop.LoopError, match="poles are not those of NTF_ideal"):
+        loop.check_ntf(loop.Coefficients(1.5, (fast.k[0] * 1.02, *fast.k[1:]), fast.a), NTF)
     # by hand, a is the second sample of L(z): b1 less the sum of the zero polynomial's z^-1 terms
     assert fast.a == pytest.approx(NTF.b[1] + 2 * math.cos(NTF.w1) + 2 * math.cos(NTF.w2), rel=1e-9)
 

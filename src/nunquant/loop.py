@@ -276,13 +276,35 @@ def ntf_zeros(coefficients, ntf, order="w1 first"):
     return np.roots(fast), np.roots(np.trim_zeros(denominator, "b"))
 
 
-def extra_zero(coefficients, ntf):
-    """The NTF zero off the unit circle, which the fast loop must put at z = -a."""
-    zeros, _ = ntf_zeros(coefficients, ntf)
+@dataclass(frozen=True)
+class NtfCheck:
+    zero: complex
+    # distance from the extra zero to the nearest pole; near zero the two cancel
+    clearance: float
+    pole_error: float
+    pole_magnitudes: tuple
+
+
+def check_ntf(coefficients, ntf):
+    """The built loop's NTF must be (1 + a z^-1) NTF_ideal: its poles those of NTF_ideal and its zero at -a uncancelled.
+
+    The zero at -a is in the numerator by construction, so the test lies in the poles.
+    """
+    zeros, poles = ntf_zeros(coefficients, ntf)
     off = [z for z in zeros if abs(abs(z) - 1.0) > 1e-6]
     if len(off) != 1:
         raise LoopError(f"ELD {coefficients.eld:g}: {len(off)} NTF zeros off the unit circle, expected one")
-    return complex(off[0])
+    zero = complex(off[0])
+    ideal = np.roots(ntf.b)
+    if len(poles) != len(ideal):
+        raise LoopError(f"ELD {coefficients.eld:g}: the loop's NTF has {len(poles)} poles, NTF_ideal {len(ideal)}")
+    pole_error = max(float(np.min(np.abs(ideal - pole))) for pole in poles)
+    if pole_error > 1e-6:
+        raise LoopError(f"ELD {coefficients.eld:g}: the loop's NTF poles are not those of NTF_ideal (off by {pole_error:.2g})")
+    clearance = float(np.min(np.abs(poles - zero)))
+    if clearance < 1e-6:
+        raise LoopError(f"ELD {coefficients.eld:g}: a pole cancels the NTF zero at {zero.real:.4f}")
+    return NtfCheck(zero, clearance, pole_error, tuple(sorted({round(float(abs(p)), 4) for p in poles})))
 
 
 # comparison with the published table
@@ -394,12 +416,7 @@ def run(table=TABLE, setup=None):
         raise LoopError(f"{table}: the table has rows for ELD {', '.join(f'{e:g}' for e in missing)}, which the loop does not build")
     entries = compare(recomputed, published)
     returned = {eld: ntf_denominator(c, ntf) for eld, c in recomputed.items()}
-    zero = extra_zero(recomputed[1.5], ntf)
-    _, poles = ntf_zeros(recomputed[1.5], ntf)
-    ideal_poles = np.roots(ntf.b)
-    pole_error = max(float(np.min(np.abs(ideal_poles - pole))) for pole in poles)
-    if len(poles) != len(ideal_poles) or pole_error > 1e-6:
-        raise LoopError(f"ELD 1.5: the loop's NTF poles are not those of the table's NTF (off by {pole_error:.2g})")
+    ntf_check = check_ntf(recomputed[1.5], ntf)
 
     attempts = {
         "swapped": solve(ntf, 0.0, order="w2 first").as_dict(),
@@ -408,10 +425,19 @@ def run(table=TABLE, setup=None):
     }
     published_back = {eld: published_denominator_range(ntf, eld, values) for eld, values in published.items()}
 
+    # the sweep and the stability scan share amplitudes, which run once
+    runs = {}
+
+    def run_once(coefficients, ntf, amplitude, setup):
+        key = (coefficients.eld, amplitude)
+        if key not in runs:
+            runs[key] = modulator.run_point(coefficients, ntf, amplitude, setup)
+        return runs[key]
+
     studies = {}
     for eld, coefficients in recomputed.items():
-        points = modulator.sweep(coefficients, ntf, setup)
-        without_overload, bounded = modulator.stable_amplitudes(coefficients, ntf, setup)
+        points = modulator.sweep(coefficients, ntf, setup, run_once)
+        without_overload, bounded = modulator.stable_amplitudes(coefficients, ntf, setup, run_once)
         check = [point for point in points if point.amplitude == 0.5]
         if not check or check[0].sqnr_db is None:
             raise modulator.ModulatorError(f"ELD {eld:g}: the sweep has no bounded run at amplitude 0.5")
@@ -424,8 +450,7 @@ def run(table=TABLE, setup=None):
         "paper": paper["noise_increase"],
     }
     return dict(ntf=ntf, table=Path(table), published=published, recomputed=recomputed, entries=entries,
-                worst=worst(entries), returned=returned, zero=zero,
-                pole_magnitudes=sorted({round(float(abs(p)), 4) for p in poles}), pole_error=pole_error, attempts=attempts,
+                worst=worst(entries), returned=returned, ntf_check=ntf_check, attempts=attempts,
                 published_back=published_back, studies=studies, increase=increase, setup=setup,
                 paper_stable={0.5: paper["stable_amplitude_conventional"], 1.5: paper["stable_amplitude_fast_loop"]})
 
@@ -448,7 +473,9 @@ def text_report(result):
     for eld, (b, rest) in result["returned"].items():
         lines.append(f"ELD {eld:g} back in the loop: b = {', '.join(_f(v) for v in b)} (terms beyond b4 {rest:.1e})")
     a = result["recomputed"][1.5].a
-    lines.append(f"ELD 1.5 extra NTF zero at z = {result['zero'].real:.6f} {result['zero'].imag:+.1e}j, -a = {-a:.6f}")
+    check = result["ntf_check"]
+    lines.append(f"ELD 1.5 NTF: zero at z = {check.zero.real:.6f}, -a = {-a:.6f}, nearest pole {check.clearance:.3f} away; "
+                 f"poles those of NTF_ideal within {check.pole_error:.0e}")
     lines.append("")
     lines.append(f"behavioural study: {result['setup'].count} cycles after {result['setup'].warmup}, "
                  f"sine in bin {result['setup'].signal_bin}, OSR {result['ntf'].osr}, 4-bit mid-rise quantizer")

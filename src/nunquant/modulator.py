@@ -235,8 +235,8 @@ def run_point(coefficients, ntf, amplitude, setup=Setup(), simulator=simulate):
     return Point(amplitude, sqnr_db, noise, overloaded)
 
 
-def sweep(coefficients, ntf, setup=Setup()):
-    return [run_point(coefficients, ntf, amplitude, setup) for amplitude in setup.amplitudes]
+def sweep(coefficients, ntf, setup=Setup(), run=run_point):
+    return [run(coefficients, ntf, amplitude, setup) for amplitude in setup.amplitudes]
 
 
 def peak(points):
