@@ -54,8 +54,14 @@ def test_the_fast_loop_keeps_the_ideal_poles_and_a_zero_at_minus_a():
     # a wrong a leaves the zero at -a by construction but adds a fifth pole
     with pytest.raises(loop.LoopError, match="has 5 poles, NTF_ideal 4"):
         loop.check_ntf(loop.Coefficients(1.5, fast.k, fast.a * 1.1), NTF)
-    with pytest.raises(loop.LoopError, match="poles are not those of NTF_ideal"):
+    with pytest.raises(loop.LoopError, match="has 6 poles, NTF_ideal 4"):
         loop.check_ntf(loop.Coefficients(1.5, (fast.k[0] * 1.02, *fast.k[1:]), fast.a), NTF)
+    # at ELD 0 the pole count stays, and a 2 % error in k1 moves the poles; at ELD 0.5 it adds one
+    for eld, message in ((0.0, "poles are not those of NTF_ideal"), (0.5, "has 5 poles, NTF_ideal 4")):
+        assert loop.check_ntf(RECOMPUTED[eld], NTF).zero is None
+        k = RECOMPUTED[eld].k
+        with pytest.raises(loop.LoopError, match=message):
+            loop.check_ntf(loop.Coefficients(eld, (k[0], k[1] * 1.02, *k[2:])), NTF)
     # by hand, a is the second sample of L(z): b1 less the sum of the zero polynomial's z^-1 terms
     assert fast.a == pytest.approx(NTF.b[1] + 2 * math.cos(NTF.w1) + 2 * math.cos(NTF.w2), rel=1e-9)
 

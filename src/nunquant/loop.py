@@ -278,31 +278,32 @@ def ntf_zeros(coefficients, ntf, order="w1 first"):
 
 @dataclass(frozen=True)
 class NtfCheck:
-    zero: complex
-    # distance from the extra zero to the nearest pole; near zero the two cancel
-    clearance: float
+    # the fast loop's zero, None without a fast loop
+    zero: complex | None
+    # distance from that zero to the nearest pole; near zero the two cancel
+    clearance: float | None
     pole_error: float
     pole_magnitudes: tuple
 
 
 def check_ntf(coefficients, ntf):
-    """The built loop's NTF must be (1 + a z^-1) NTF_ideal: its poles those of NTF_ideal and its zero at -a uncancelled.
+    """The built loop's NTF must be NTF_ideal, times (1 + a z^-1) with the fast loop, with that zero uncancelled.
 
     The zero at -a is in the numerator by construction, so the test lies in the poles.
     """
     zeros, poles = ntf_zeros(coefficients, ntf)
-    off = [z for z in zeros if abs(abs(z) - 1.0) > 1e-6]
-    if len(off) != 1:
-        raise LoopError(f"ELD {coefficients.eld:g}: {len(off)} NTF zeros off the unit circle, expected one")
-    zero = complex(off[0])
+    off = [complex(z) for z in zeros if abs(abs(z) - 1.0) > 1e-6]
+    expected = 0 if coefficients.a is None else 1
+    if len(off) != expected:
+        raise LoopError(f"ELD {coefficients.eld:g}: {len(off)} NTF zeros off the unit circle, expected {expected}")
     ideal = np.roots(ntf.b)
     if len(poles) != len(ideal):
         raise LoopError(f"ELD {coefficients.eld:g}: the loop's NTF has {len(poles)} poles, NTF_ideal {len(ideal)}")
     pole_error = max(float(np.min(np.abs(ideal - pole))) for pole in poles)
     if pole_error > 1e-6:
         raise LoopError(f"ELD {coefficients.eld:g}: the loop's NTF poles are not those of NTF_ideal (off by {pole_error:.2g})")
-    clearance = float(np.min(np.abs(poles - zero)))
-    if clearance < 1e-6:
+    zero, clearance = (off[0], float(np.min(np.abs(poles - off[0])))) if off else (None, None)
+    if clearance is not None and clearance < 1e-6:
         raise LoopError(f"ELD {coefficients.eld:g}: a pole cancels the NTF zero at {zero.real:.4f}")
     return NtfCheck(zero, clearance, pole_error, tuple(sorted({round(float(abs(p)), 4) for p in poles})))
 
@@ -416,7 +417,8 @@ def run(table=TABLE, setup=None):
         raise LoopError(f"{table}: the table has rows for ELD {', '.join(f'{e:g}' for e in missing)}, which the loop does not build")
     entries = compare(recomputed, published)
     returned = {eld: ntf_denominator(c, ntf) for eld, c in recomputed.items()}
-    ntf_check = check_ntf(recomputed[1.5], ntf)
+    checks = {eld: check_ntf(c, ntf) for eld, c in recomputed.items()}
+    ntf_check = checks[1.5]
 
     attempts = {
         "swapped": solve(ntf, 0.0, order="w2 first").as_dict(),
@@ -450,7 +452,7 @@ def run(table=TABLE, setup=None):
         "paper": paper["noise_increase"],
     }
     return dict(ntf=ntf, table=Path(table), published=published, recomputed=recomputed, entries=entries,
-                worst=worst(entries), returned=returned, ntf_check=ntf_check, attempts=attempts,
+                worst=worst(entries), returned=returned, ntf_check=ntf_check, checks=checks, attempts=attempts,
                 published_back=published_back, studies=studies, increase=increase, setup=setup,
                 paper_stable={0.5: paper["stable_amplitude_conventional"], 1.5: paper["stable_amplitude_fast_loop"]})
 

@@ -42,7 +42,7 @@ Put back into the loop, each recomputed row gives the NTF denominator of the tab
 | 0.5 | 1.0000 | -2.6340 | 2.7570 | -1.3320 | 0.2480 | 5.9e-12 |
 | 1.5 | 1.0000 | -2.6340 | 2.7570 | -1.3320 | 0.2480 | 1.2e-11 |
 
-The NTF of the ELD 1.5 loop is also computed from the sampled integrators, the direct path and the fast loop rather than from L(z). Its poles are those of NTF_ideal within 2e-10, with magnitudes 0.6149 and 0.8099. The fast loop puts a zero at z = -1.352133 (-a = -1.352133), and the nearest pole lies 1.960 away, so no pole cancels it and NTF = (1 + a z^-1) NTF_ideal.
+The NTF of each loop is also computed from the sampled integrators, the direct path and the fast loop rather than from L(z). The poles of every row are those of NTF_ideal within 3e-10. At ELD 1.5 they lie within 2e-10, with magnitudes 0.6149 and 0.8099. The fast loop puts a zero at z = -1.352133 (-a = -1.352133), and the nearest pole lies 1.960 away, so no pole cancels it and NTF = (1 + a z^-1) NTF_ideal.
 
 ## ELD 0 row
 
