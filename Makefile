@@ -9,14 +9,15 @@ all: loop netlists layouts signoff
 # coefficients and the behavioural study, from the table cut out of the paper
 loop: venv design/loop.toml
 
-design/loop.toml doc/loop.md &: tests/fixtures/coefficient_table.toml src/nunquant/loop.py src/nunquant/modulator.py src/nunquant/templates/loop.md.j2
+design/loop.toml doc/loop.md &: tests/fixtures/coefficient_table.toml src/nunquant/loop.py src/nunquant/modulator.py src/nunquant/loop_step.py src/nunquant/templates/loop.md.j2
 	$(PYTHON) -m nunquant loop
 
 venv: .venv/.done
 
-.venv/.done: pyproject.toml
+# every package at the version that constraints.txt pins
+.venv/.done: pyproject.toml constraints.txt
 	python3 -m venv .venv
-	.venv/bin/pip install -q -e '.[test]'
+	.venv/bin/pip install -q -c constraints.txt -e '.[test]'
 	touch $@
 
 # committed schematics are regenerated from the sizing file

@@ -1,4 +1,7 @@
+import dataclasses
+import difflib
 import math
+import os
 import subprocess
 import sys
 import tomllib
@@ -7,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nunquant import loop
+from nunquant import loop, loop_step
 
 ROOT = Path(__file__).resolve().parents[1]
 NTF, PUBLISHED = loop.read_table()
@@ -134,25 +137,115 @@ def test_the_cutter_refuses_a_copy_without_the_table(tmp_path):
     assert not (tmp_path / "out.toml").exists()
 
 
-def test_the_committed_step_files_are_current(tmp_path):
-    """The coefficients must equal a fresh run; the study figures may move by a grid step between library versions."""
+@pytest.fixture(scope="module")
+def fresh():
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        return loop_step.run()
+
+
+def changed_lines(made, committed):
+    return [line for line in difflib.unified_diff(committed.splitlines(), made.splitlines(), lineterm="", n=0)
+            if line[:1] in "+-" and not line.startswith(("+++", "---"))]
+
+
+def committed_files():
+    return (ROOT / "design/loop.toml").read_text(), (ROOT / "doc/loop.md").read_text()
+
+
+def test_a_fresh_run_gives_the_committed_files_exactly(fresh):
+    toml_text, doc_text = committed_files()
+    assert changed_lines(loop_step.toml_report(fresh), toml_text) == []
+    assert changed_lines(loop_step.doc_report(fresh), doc_text) == []
+
+
+# other BLAS kernels, numpy without its AVX-512 and AVX2 code and glibc without its FMA variants: the
+# rounding of another processor, where this one has those features
+ANOTHER_PROCESSOR = {
+    "OPENBLAS_CORETYPE": "Prescott",
+    "NPY_DISABLE_CPU_FEATURES": "X86_V4 X86_V3 AVX512F AVX512_SKX AVX2 FMA3",
+    "GLIBC_TUNABLES": "glibc.cpu.hwcaps=-AVX2,-FMA,-AVX512F,-AVX",
+}
+
+
+def test_the_rounding_of_another_processor_gives_the_same_files(tmp_path):
     made, doc = tmp_path / "loop.toml", tmp_path / "loop.md"
     result = subprocess.run([sys.executable, "-m", "nunquant", "loop", "--coefficients", str(made), "--doc", str(doc)],
-                            capture_output=True, text=True, cwd=ROOT)
+                            capture_output=True, text=True, cwd=ROOT, env={**os.environ, **ANOTHER_PROCESSOR})
     assert result.returncode == 0, result.stderr
-    fresh, committed = tomllib.loads(made.read_text()), tomllib.loads((ROOT / "design/loop.toml").read_text())
-    for new, old in zip(fresh["coefficients"], committed["coefficients"], strict=True):
-        assert {k: v for k, v in new.items() if k != "residual"} == pytest.approx(
-            {k: v for k, v in old.items() if k != "residual"}, abs=1e-7)
-    for new, old in zip(fresh["study"]["loop"], committed["study"]["loop"], strict=True):
-        assert new["peak_sqnr_db"] == pytest.approx(old["peak_sqnr_db"], abs=1.5)
-        assert new["largest_without_overload"] == pytest.approx(old["largest_without_overload"], abs=0.03)
-        assert new["largest_bounded"] == pytest.approx(old["largest_bounded"], abs=0.03)
-    table = [line for line in doc.read_text().splitlines() if line.startswith("| 0") or line.startswith("| 1.5 |")]
-    committed_doc = (ROOT / "doc/loop.md").read_text().splitlines()
-    coefficient_rows = [line for line in table if line.count("|") == 7]
-    assert coefficient_rows and all(line in committed_doc for line in coefficient_rows)
     assert "ELD 0 k2, ELD 0 k4" in result.stdout
+    toml_text, doc_text = committed_files()
+    assert changed_lines(made.read_text(), toml_text) == []
+    assert changed_lines(doc.read_text(), doc_text) == []
+
+
+def perturbed(result, factor=1.0, shift=None):
+    """The step's result with every residual scaled by factor, and shift = (eld, index, amount) added to one gain."""
+    copy = dict(result)
+    recomputed = {eld: dataclasses.replace(c, residual=c.residual * factor) for eld, c in result["recomputed"].items()}
+    if shift:
+        eld, index, amount = shift
+        k = list(recomputed[eld].k)
+        k[index] += amount
+        recomputed[eld] = dataclasses.replace(recomputed[eld], k=tuple(k))
+    copy["recomputed"] = recomputed
+    copy["entries"] = loop.compare(recomputed, result["published"])
+    copy["worst"] = loop.worst(copy["entries"])
+    copy["returned"] = {eld: (b, rest * factor) for eld, (b, rest) in result["returned"].items()}
+    copy["checks"] = {eld: dataclasses.replace(c, pole_error=c.pole_error * factor) for eld, c in result["checks"].items()}
+    copy["ntf_check"] = copy["checks"][1.5]
+    return copy
+
+
+def test_residuals_three_times_larger_leave_both_files_unchanged(fresh):
+    copy = perturbed(fresh, factor=3.0)
+    loop.check_round_trip(copy["recomputed"], copy["returned"])
+    toml_text, doc_text = committed_files()
+    assert changed_lines(loop_step.toml_report(copy), toml_text) == []
+    assert changed_lines(loop_step.doc_report(copy), doc_text) == []
+
+
+def test_a_gain_moved_in_its_last_printed_digit_is_found(fresh):
+    # 2e-5 on k2 at ELD 0.5 moves the fifth decimal of the document and the eighth of the coefficient file
+    copy = perturbed(fresh, shift=(0.5, 2, 2e-5))
+    toml_text, doc_text = committed_files()
+    toml_changes = changed_lines(loop_step.toml_report(copy), toml_text)
+    assert toml_changes == ["-k2 = 0.70516522", "+k2 = 0.70518522"]
+    doc_changes = changed_lines(loop_step.doc_report(copy), doc_text)
+    assert "+| 0.5 | k2 | 0.70519 | 0.705 | 0.03 | yes |" in doc_changes
+    # a change below the file's eighth decimal is not a compared digit
+    assert changed_lines(loop_step.toml_report(perturbed(fresh, shift=(0.5, 2, 2e-10))), toml_text) == []
+
+
+def test_the_round_trip_bound_fails_just_past_it():
+    recomputed = {0.0: loop.Coefficients(0.0, RECOMPUTED[0.0].k, None, 0.99e-9)}
+    loop.check_round_trip(recomputed, {0.0: (NTF.b, 0.99e-9)})
+    with pytest.raises(loop.LoopError, match="match residual 1e-09 is not below"):
+        loop.check_round_trip({0.0: dataclasses.replace(recomputed[0.0], residual=1e-9)}, {0.0: (NTF.b, 0.0)})
+    with pytest.raises(loop.LoopError, match="term beyond b4 of 1e-09 is not below"):
+        loop.check_round_trip(recomputed, {0.0: (NTF.b, 1e-9)})
+
+
+def test_the_pole_bound_fails_just_past_it():
+    # a relative error in k1 moves the ELD 0 poles by about 2.2 times as much
+    k = RECOMPUTED[0.0].k
+    close = loop.check_ntf(loop.Coefficients(0.0, (k[0], k[1] * (1 + 4e-9), *k[2:])), NTF)
+    assert 5e-9 < close.pole_error < loop.POLE_BOUND
+    with pytest.raises(loop.LoopError, match="poles are not those of NTF_ideal"):
+        loop.check_ntf(loop.Coefficients(0.0, (k[0], k[1] * (1 + 6e-9), *k[2:])), NTF)
+
+
+def test_bounds_print_as_powers_of_ten():
+    assert loop.power_of_ten(1e-9) == "1e-9" and loop.power_of_ten(1e-8) == "1e-8"
+    with pytest.raises(loop.LoopError, match="not a power of ten"):
+        loop.power_of_ten(3e-9)
+
+
+def test_the_study_runs_the_written_gains():
+    written = RECOMPUTED[1.5].written()
+    assert written.a == round(RECOMPUTED[1.5].a, 8)
+    assert all(value == round(value, 8) for value in written.k)
+    assert written.written() == written
 
 
 def test_the_paper_figures_are_read_and_a_missing_one_fails(tmp_path):

@@ -128,3 +128,38 @@ def test_the_stable_amplitudes_of_the_fast_loop_against_the_equivalent_loop():
     equivalent = modulator.stable_amplitudes(fast, NTF, SETUP,
                                              functools.partial(modulator.run_point, simulator=modulator.simulate_equivalent))
     assert equivalent == pytest.approx(direct, abs=0.025)
+
+
+def test_the_plain_matrix_exponential_against_scipy():
+    from scipy.linalg import expm
+    transition, earlier, later = modulator._cycle_matrices(NTF, 1.5, 2 * math.pi * SETUP.frequency, 0.2, "w1 first")
+    system = np.zeros((7, 7))
+    system[:4, :4] = loop.state_matrix(NTF)
+    system[0, 5], system[4, 5], system[5, 4], system[0, 6] = 0.2, -2 * math.pi * SETUP.frequency, 2 * math.pi * SETUP.frequency, -1.0
+    whole, half = expm(system), expm(system * 0.5)
+    assert np.max(np.abs(np.array(transition) - whole[:6, :6])) < 1e-13
+    assert np.max(np.abs(np.array(later) - half[:6, 6])) < 1e-13
+    assert np.max(np.abs(np.array(earlier) - half[:6, :6] @ half[:6, 6])) < 1e-13
+    # a matrix of larger norm needs squarings
+    rng = np.random.default_rng(5)
+    matrix = rng.normal(size=(5, 5)) * 3
+    assert np.max(np.abs(np.array(modulator.matrix_exponential(matrix.tolist())) - expm(matrix))) < 1e-11 * np.max(np.abs(expm(matrix)))
+
+
+def test_the_input_share_against_an_extended_precision_recursion():
+    # the sine's share reaches thousands of volts before the loop cancels it, so its error must stay far below a mV
+    fast = COEFFICIENTS[1.5]
+    omega = 2 * math.pi * SETUP.frequency
+    transition, _, _ = modulator._cycle_matrices(NTF, 1.5, omega, 0.2, "w1 first")
+    total = 4096
+    share = np.array(modulator._input_share(transition, list(fast.k[1:]), total))
+    matrix = np.array(transition, dtype=np.longdouble)
+    gains = np.array(fast.k[1:], dtype=np.longdouble)
+    state = np.zeros(4, dtype=np.longdouble)
+    reference = np.zeros(total, dtype=np.longdouble)
+    phase = np.longdouble(omega) * np.arange(total, dtype=np.longdouble)
+    for n in range(total):
+        reference[n] = gains @ state
+        state = matrix[:4, :4] @ state + matrix[:4, 4] * np.cos(phase[n]) + matrix[:4, 5] * np.sin(phase[n])
+    assert np.max(np.abs(share)) > 100
+    assert float(np.max(np.abs(share - reference))) < 1e-8

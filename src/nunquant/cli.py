@@ -1,12 +1,12 @@
 import argparse
 import sys
 
-from nunquant import draw, headroom, loop, mismatch, sim
+from nunquant import draw, headroom, loop_step, mismatch, sim
 
 COMMANDS = {
     "draw": (draw.main, "write xschem schematics and symbols from design/sizing.json"),
     "headroom": (headroom.main, "Vds above Vdsat of the comparator's static current sources at every corner"),
-    "loop": (loop.main, "loop coefficients by impulse-response matching and the behavioural study"),
+    "loop": (loop_step.main, "loop coefficients by impulse-response matching and the behavioural study"),
     "offset-budget": (mismatch.main, "input-referred offset of each comparator device's threshold mismatch"),
     "sim": (sim.main, "run a bench deck on the schematic netlists at the specification's corners"),
 }

@@ -1,14 +1,11 @@
 """Loop coefficients of the CIFF modulator by impulse-response matching."""
 
-import argparse
 import itertools
 import math
-import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 from scipy.linalg import expm
 from scipy.signal import lfilter
@@ -20,6 +17,12 @@ NAMES = ("k0", "k1", "k2", "k3", "k4", "a")
 MATCHED_SAMPLES = 40
 # the least-squares residual of an exact match is about 1e-12
 RESIDUAL_LIMIT = 1e-8
+# documents print these bounds, not the residuals, whose digits move with the processor's rounding
+ROUND_TRIP_BOUND = 1e-9
+POLE_BOUND = 1e-8
+# decimals of the coefficient file, which the behavioural study also simulates
+WRITTEN_DECIMALS = 8
+ELDS = (0.0, 0.5, 1.5)
 
 
 class LoopError(ValueError):
@@ -68,6 +71,11 @@ class Coefficients:
         if self.a is not None:
             values["a"] = self.a
         return values
+
+    def written(self):
+        """The gains as the coefficient file holds them."""
+        a = None if self.a is None else round(self.a, WRITTEN_DECIMALS)
+        return Coefficients(self.eld, tuple(round(k, WRITTEN_DECIMALS) for k in self.k), a, self.residual)
 
 
 # reading the cut table
@@ -155,9 +163,9 @@ def read_paper_figures(path=TABLE):
 def state_matrix(ntf, order="w1 first"):
     """Four unit integrators with the two resonator feedbacks; order names the pair that carries w1."""
     if order == "w1 first":
-        g12, g34 = ntf.w1 ** 2, ntf.w2 ** 2
+        g12, g34 = ntf.w1 * ntf.w1, ntf.w2 * ntf.w2
     elif order == "w2 first":
-        g12, g34 = ntf.w2 ** 2, ntf.w1 ** 2
+        g12, g34 = ntf.w2 * ntf.w2, ntf.w1 * ntf.w1
     else:
         raise LoopError(f"unknown resonator order {order!r}")
     return np.array([
@@ -300,7 +308,7 @@ def check_ntf(coefficients, ntf):
     if len(poles) != len(ideal):
         raise LoopError(f"ELD {coefficients.eld:g}: the loop's NTF has {len(poles)} poles, NTF_ideal {len(ideal)}")
     pole_error = max(float(np.min(np.abs(ideal - pole))) for pole in poles)
-    if pole_error > 1e-6:
+    if pole_error > POLE_BOUND:
         raise LoopError(f"ELD {coefficients.eld:g}: the loop's NTF poles are not those of NTF_ideal (off by {pole_error:.2g})")
     zero, clearance = (off[0], float(np.min(np.abs(poles - off[0])))) if off else (None, None)
     if clearance is not None and clearance < 1e-6:
@@ -384,160 +392,19 @@ def _published(eld, values):
     return Coefficients(eld, tuple(values[f"k{i}"] for i in range(5)), values.get("a"))
 
 
-# the step
-
-ELDS = (0.0, 0.5, 1.5)
-COEFFICIENTS_FILE = Path("design/loop.toml")
-DOC_FILE = Path("doc/loop.md")
-COMMAND = "nunquant loop"
-
-
-@dataclass
-class Study:
-    eld: float
-    points: list
-    peak: object
-    without_overload: float
-    bounded: float
-    predicted_db: float
-    simulated_db: float
+def power_of_ten(value):
+    """A bound such as 1e-9 as it is printed."""
+    exponent = round(math.log10(value))
+    if value != 10.0 ** exponent:
+        raise LoopError(f"bound {value!r} is not a power of ten")
+    return f"1e{exponent}"
 
 
-def run(table=TABLE, setup=None):
-    """Every figure of the step, computed before anything is written."""
-    # imported here because the modulator imports this module
-    from nunquant import modulator
-
-    setup = setup or modulator.Setup()
-    ntf, published = read_table(table)
-    paper = read_paper_figures(table)
-    recomputed = {eld: solve(ntf, eld) for eld in ELDS}
-    missing = sorted(set(published) - set(recomputed))
-    if missing:
-        raise LoopError(f"{table}: the table has rows for ELD {', '.join(f'{e:g}' for e in missing)}, which the loop does not build")
-    entries = compare(recomputed, published)
-    returned = {eld: ntf_denominator(c, ntf) for eld, c in recomputed.items()}
-    checks = {eld: check_ntf(c, ntf) for eld, c in recomputed.items()}
-    ntf_check = checks[1.5]
-
-    attempts = {
-        "swapped": solve(ntf, 0.0, order="w2 first").as_dict(),
-        "rounding": rounding_range(ntf, 0.0),
-        "return_to_zero": solve(ntf, 0.0, width=0.5).as_dict(),
-    }
-    published_back = {eld: published_denominator_range(ntf, eld, values) for eld, values in published.items()}
-
-    # the sweep and the stability scan share amplitudes, which run once
-    runs = {}
-
-    def run_once(coefficients, ntf, amplitude, setup):
-        key = (coefficients.eld, amplitude)
-        if key not in runs:
-            runs[key] = modulator.run_point(coefficients, ntf, amplitude, setup)
-        return runs[key]
-
-    studies = {}
+def check_round_trip(recomputed, returned):
+    """Every match residual and every term beyond b4 must lie below ROUND_TRIP_BOUND, which the documents print."""
     for eld, coefficients in recomputed.items():
-        points = modulator.sweep(coefficients, ntf, setup, run_once)
-        without_overload, bounded = modulator.stable_amplitudes(coefficients, ntf, setup, run_once)
-        check = [point for point in points if point.amplitude == 0.5]
-        if not check or check[0].sqnr_db is None:
-            raise modulator.ModulatorError(f"ELD {eld:g}: the sweep has no bounded run at amplitude 0.5")
-        check = check[0]
-        studies[eld] = Study(eld, points, modulator.peak(points), without_overload, bounded,
-                             modulator.predicted_sqnr(ntf, 0.5, coefficients.a, setup), check.sqnr_db)
-    increase = {
-        "hand": modulator.noise_increase_db(ntf, recomputed[1.5].a),
-        "simulated": modulator.measured_noise_increase_db(studies[0.0].points, studies[1.5].points, setup),
-        "paper": paper["noise_increase"],
-    }
-    return dict(ntf=ntf, table=Path(table), published=published, recomputed=recomputed, entries=entries,
-                worst=worst(entries), returned=returned, ntf_check=ntf_check, checks=checks, attempts=attempts,
-                published_back=published_back, studies=studies, increase=increase, setup=setup,
-                paper_stable={0.5: paper["stable_amplitude_conventional"], 1.5: paper["stable_amplitude_fast_loop"]})
-
-
-def _f(value, digits=4):
-    return f"{value:.{digits}f}"
-
-
-def text_report(result):
-    lines = ["loop coefficients, NRZ DAC entering inverted, w1 on integrators 1 and 2", ""]
-    lines.append(f"{'ELD':>4} {'name':>4} {'recomputed':>11} {'published':>10} {'error %':>8}  within {BAR_PERCENT:g} %")
-    for entry in result["entries"]:
-        lines.append(f"{entry.eld:>4g} {entry.name:>4} {entry.value:>11.5f} {entry.published:>10.3f} "
-                     f"{entry.error_percent:>8.2f}  {'yes' if entry.passes() else 'NO'}")
-    worst_entry = result["worst"]
-    lines.append(f"largest error: ELD {worst_entry.eld:g} {worst_entry.name}, {worst_entry.error_percent:.2f} %")
-    misses = [entry for entry in result["entries"] if not entry.passes()]
-    lines.append("beyond the bar: " + (", ".join(f"ELD {e.eld:g} {e.name}" for e in misses) or "none"))
-    lines.append("")
-    for eld, (b, rest) in result["returned"].items():
-        lines.append(f"ELD {eld:g} back in the loop: b = {', '.join(_f(v) for v in b)} (terms beyond b4 {rest:.1e})")
-    a = result["recomputed"][1.5].a
-    check = result["ntf_check"]
-    lines.append(f"ELD 1.5 NTF: zero at z = {check.zero.real:.6f}, -a = {-a:.6f}, nearest pole {check.clearance:.3f} away; "
-                 f"poles those of NTF_ideal within {check.pole_error:.0e}")
-    lines.append("")
-    lines.append(f"behavioural study: {result['setup'].count} cycles after {result['setup'].warmup}, "
-                 f"sine in bin {result['setup'].signal_bin}, OSR {result['ntf'].osr}, 4-bit mid-rise quantizer")
-    lines.append(f"{'ELD':>4} {'peak SQNR dB':>13} {'at':>6} {'no overload':>12} {'paper':>6} {'bounded':>8} "
-                 f"{'SQNR at 0.5':>12} {'linear model':>13}")
-    for eld, study in result["studies"].items():
-        paper = result["paper_stable"].get(eld)
-        lines.append(f"{eld:>4g} {study.peak.sqnr_db:>13.1f} {study.peak.amplitude:>6g} {study.without_overload:>12.2f} "
-                     f"{paper if paper is not None else '-':>6} {study.bounded:>8.2f} {study.simulated_db:>12.1f} "
-                     f"{study.predicted_db:>13.1f}")
-    increase = result["increase"]
-    lines.append(f"in-band noise of (1 + a z^-1): {increase['simulated']:.2f} dB simulated, "
-                 f"{increase['hand']:.2f} dB by the integral, paper {increase['paper']:g}")
-    return "\n".join(lines)
-
-
-def toml_report(result):
-    setup = result["setup"]
-    out = [f"# generated by `{COMMAND}` from {result['table'].as_posix()}; do not edit", ""]
-    out += ["[loop]", 'dac = "nrz, inverted"', 'resonators = "w1 on integrators 1 and 2, w2 on 3 and 4"',
-            "time_unit = \"clock cycle\"", ""]
-    for eld, coefficients in result["recomputed"].items():
-        out += ["[[coefficients]]", f"eld = {eld:g}"]
-        out += [f"{name} = {value:.8f}" for name, value in coefficients.as_dict().items()]
-        out += [f"residual = {coefficients.residual:.2e}", ""]
-    out += ["[study]", f"count = {setup.count}", f"warmup = {setup.warmup}", f"signal_bin = {setup.signal_bin}",
-            f"full_scale_v = {setup.quantizer.full_scale:g}", f"bits = {setup.quantizer.bits}",
-            f"noise_increase_db = {result['increase']['simulated']:.2f}",
-            f"noise_increase_hand_db = {result['increase']['hand']:.2f}", ""]
-    for eld, study in result["studies"].items():
-        out += ["[[study.loop]]", f"eld = {eld:g}", f"peak_sqnr_db = {study.peak.sqnr_db:.1f}",
-                f"peak_amplitude = {study.peak.amplitude:g}", f"largest_without_overload = {study.without_overload:.2f}",
-                f"largest_bounded = {study.bounded:.2f}", f"sqnr_at_half_db = {study.simulated_db:.1f}",
-                f"linear_model_at_half_db = {study.predicted_db:.1f}", ""]
-    return "\n".join(out)
-
-
-def doc_report(result):
-    environment = jinja2.Environment(loader=jinja2.PackageLoader("nunquant", "templates"),
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True,
-                                     undefined=jinja2.StrictUndefined)
-    environment.filters["f"] = _f
-    return environment.get_template("loop.md.j2").render(command=COMMAND, bar=BAR_PERCENT, **result)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="loop coefficients and the behavioural study")
-    parser.add_argument("--table", default=str(TABLE), help="coefficient table cut from the paper")
-    parser.add_argument("--coefficients", default=str(COEFFICIENTS_FILE), help="coefficient file to write")
-    parser.add_argument("--doc", default=str(DOC_FILE), help="loop document to write")
-    args = parser.parse_args(argv)
-    from nunquant import modulator
-    try:
-        result = run(args.table)
-        texts = {Path(args.coefficients): toml_report(result), Path(args.doc): doc_report(result)}
-    except (LoopError, modulator.ModulatorError) as error:
-        print(f"{COMMAND}: {error}; nothing written", file=sys.stderr)
-        return 2
-    print(text_report(result))
-    for path, text in texts.items():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-    return 0
+        if not coefficients.residual < ROUND_TRIP_BOUND:
+            raise LoopError(f"ELD {eld:g}: match residual {coefficients.residual:.2g} is not below {ROUND_TRIP_BOUND:g}")
+    for eld, (_, rest) in returned.items():
+        if not rest < ROUND_TRIP_BOUND:
+            raise LoopError(f"ELD {eld:g}: a term beyond b4 of {rest:.2g} is not below {ROUND_TRIP_BOUND:g}")

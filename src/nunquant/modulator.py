@@ -4,14 +4,14 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.linalg import expm
-from scipy.signal import lfilter, ss2tf
 
 from nunquant import loop
 
 
 # a quantizer input this many full scales away means the loop has run away
 DIVERGED = 100.0
+# terms of the Taylor series after scaling to a norm of 0.5; the 21st is below 1e-25
+TAYLOR_TERMS = 20
 
 
 class ModulatorError(ValueError):
@@ -47,44 +47,102 @@ class Record:
     diverged_at: int | None
 
 
+def _identity(size):
+    return [[1.0 if i == j else 0.0 for j in range(size)] for i in range(size)]
+
+
+def _dot(left, right):
+    total = 0.0
+    for x, y in zip(left, right, strict=True):
+        total += x * y
+    return total
+
+
+def _product(left, right):
+    columns = list(zip(*right))
+    return [[_dot(row, column) for column in columns] for row in left]
+
+
+def matrix_exponential(matrix):
+    """exp(matrix) by scaling and squaring of a Taylor series, in plain floats.
+
+    The fast loop amplifies a difference in the last bit of any input until it flips a code, so the cycle
+    matrices avoid BLAS and LAPACK, whose kernels round differently from one processor to the next.
+    """
+    size = len(matrix)
+    norm = 0.0
+    for row in matrix:
+        total = 0.0
+        for value in row:
+            total += abs(value)
+        norm = max(norm, total)
+    squarings = 0
+    while norm > 0.5:
+        norm /= 2.0
+        squarings += 1
+    scale = math.ldexp(1.0, -squarings)
+    scaled = [[value * scale for value in row] for row in matrix]
+    result, term = _identity(size), _identity(size)
+    for order in range(1, TAYLOR_TERMS + 1):
+        term = [[value / order for value in row] for row in _product(term, scaled)]
+        result = [[r + t for r, t in zip(row, terms)] for row, terms in zip(result, term)]
+    for _ in range(squarings):
+        result = _product(result, result)
+    return result
+
+
 def _cycle_matrices(ntf, tau_d, omega, amplitude, order):
     """State transition over one clock cycle and the weights of the two DAC values held in it.
 
     The state holds the four integrators and an oscillator (cos, sin) whose sine drives the first
-    integrator, so the input is integrated exactly.
+    integrator, so the input is integrated exactly. Everything is a list of plain floats.
     """
     size = 6
-    system = np.zeros((size + 1, size + 1))
-    system[:4, :4] = loop.state_matrix(ntf, order)
-    system[0, 5] = amplitude
-    system[4, 5] = -omega
-    system[5, 4] = omega
+    system = [[0.0] * (size + 1) for _ in range(size + 1)]
+    for i, row in enumerate(loop.state_matrix(ntf, order).tolist()):
+        system[i][:4] = row
+    system[0][5] = amplitude
+    system[4][5] = -omega
+    system[5][4] = omega
     # the last column carries the DAC value, which enters inverted
-    system[0, size] = -1.0
+    system[0][size] = -1.0
 
     def step(length):
-        return expm(system * length)
+        return matrix_exponential([[value * length for value in row] for row in system])
 
     fraction = tau_d - math.floor(tau_d)
     whole = step(1.0)
-    transition = whole[:size, :size]
+    transition = [row[:size] for row in whole[:size]]
     if fraction == 0:
-        earlier = np.zeros(size)
-        later = whole[:size, size]
+        earlier = [0.0] * size
+        later = [row[size] for row in whole[:size]]
     else:
         first, second = step(fraction), step(1.0 - fraction)
-        earlier = second[:size, :size] @ first[:size, size]
-        later = second[:size, size]
+        earlier = [_dot(second[i][:size], [row[size] for row in first[:size]]) for i in range(size)]
+        later = [row[size] for row in second[:size]]
     return transition, earlier, later
 
 
-def _input_share(transition, gains, frequency, total):
-    """The sine's share of the quantizer input, which is linear and found apart from the loop."""
-    phase = 2 * math.pi * frequency * np.arange(total)
-    share = np.zeros(total)
-    for column, drive in ((4, np.cos(phase)), (5, np.sin(phase))):
-        numerator, denominator = ss2tf(transition[:4, :4], transition[:4, column:column + 1], gains[None, :], [[0.0]])
-        share += lfilter(numerator[0], denominator, drive)
+def _input_share(transition, gains, total):
+    """The sine's share of the quantizer input, which is linear and found apart from the loop.
+
+    The oscillator turns by the transition's own rotation rather than by sin and cos of the phase, whose
+    library code differs between processors.
+    """
+    g1, g2, g3, g4 = gains
+    (p11, p12, p13, p14, c1, s1), (p21, p22, p23, p24, c2, s2), (p31, p32, p33, p34, c3, s3), \
+        (p41, p42, p43, p44, c4, s4) = transition[:4]
+    (r11, r12), (r21, r22) = (row[4:6] for row in transition[4:6])
+    share = [0.0] * total
+    x1 = x2 = x3 = x4 = 0.0
+    cosine, sine = 1.0, 0.0
+    for n in range(total):
+        share[n] = g1 * x1 + g2 * x2 + g3 * x3 + g4 * x4
+        x1, x2, x3, x4 = (p11 * x1 + p12 * x2 + p13 * x3 + p14 * x4 + c1 * cosine + s1 * sine,
+                          p21 * x1 + p22 * x2 + p23 * x3 + p24 * x4 + c2 * cosine + s2 * sine,
+                          p31 * x1 + p32 * x2 + p33 * x3 + p34 * x4 + c3 * cosine + s3 * sine,
+                          p41 * x1 + p42 * x2 + p43 * x3 + p44 * x4 + c4 * cosine + s4 * sine)
+        cosine, sine = r11 * cosine + r12 * sine, r21 * cosine + r22 * sine
     return share
 
 
@@ -102,15 +160,15 @@ def simulate(coefficients, ntf, amplitude, frequency, count, quantizer=Quantizer
     delay = math.floor(tau_d)
     total = count + warmup
     transition, earlier, later = _cycle_matrices(ntf, tau_d, 2 * math.pi * frequency, amplitude, order)
-    gains = np.asarray(coefficients.k[1:])
+    gains = [float(k) for k in coefficients.k[1:]]
 
-    from_input = _input_share(transition, gains, frequency, total)
+    from_input = _input_share(transition, gains, total)
 
-    # plain floats: numpy's call overhead dominates a four-state step
-    (p11, p12, p13, p14), (p21, p22, p23, p24), (p31, p32, p33, p34), (p41, p42, p43, p44) = transition[:4, :4].tolist()
-    e1, e2, e3, e4 = earlier[:4].tolist()
-    l1, l2, l3, l4 = later[:4].tolist()
-    g1, g2, g3, g4 = gains.tolist()
+    # plain floats, for speed and for the same rounding on every processor
+    (p11, p12, p13, p14), (p21, p22, p23, p24), (p31, p32, p33, p34), (p41, p42, p43, p44) = (row[:4] for row in transition[:4])
+    e1, e2, e3, e4 = earlier[:4]
+    l1, l2, l3, l4 = later[:4]
+    g1, g2, g3, g4 = gains
     k0 = coefficients.k[0]
     a = coefficients.a or 0.0
     limit = DIVERGED * quantizer.full_scale
@@ -163,7 +221,7 @@ def simulate_equivalent(coefficients, ntf, amplitude, frequency, count, quantize
     tau_d = coefficients.eld
     total = count + warmup
     transition, _, _ = _cycle_matrices(ntf, tau_d, 2 * math.pi * frequency, amplitude, order)
-    from_input = _input_share(transition, np.asarray(coefficients.k[1:]), frequency, total)
+    from_input = _input_share(transition, [float(k) for k in coefficients.k[1:]], total)
     zeros = ntf.zeros_polynomial()
     a = coefficients.a or 0.0
     # L(z) - a z^-1 over the zeros polynomial

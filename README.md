@@ -29,18 +29,31 @@ The layout generator runs as `python -m nunquant.layout.comparator` and writes b
 
 ## Tools
 
-ngspice, xschem, Magic, Netgen, KLayout and `signoff` come with the machine, as does the ihp-sg13g2 kit under `$PDK_ROOT`. The Python packages (numpy, scipy, sympy, pandas, jinja2, spicelib, optuna, klayout, pytest) are installed into `.venv` from PyPI by `make venv`. All of the named packages are served, so none was replaced.
+ngspice, xschem, Magic, Netgen, KLayout and `signoff` come with the machine, as does the ihp-sg13g2 kit under `$PDK_ROOT`. The Python packages (numpy, scipy, sympy, pandas, jinja2, spicelib, optuna, klayout, pytest) are installed into `.venv` from PyPI by `make venv`, at the exact versions that constraints.txt pins for them and for everything they pull in. The build backend is pinned in pyproject.toml. All of the named packages are served, so none was replaced.
+
+## Packages
+
+To move to newer packages, build a fresh environment without the pins, write its versions into constraints.txt and run the step and the tests again:
+
+```
+python3 -m venv /tmp/fresh
+/tmp/fresh/bin/pip install -e '.[test]'
+/tmp/fresh/bin/pip freeze --exclude-editable > /tmp/pins
+```
+
+Keep the first line of constraints.txt, replace the rest with /tmp/pins, then run `rm -rf .venv && make venv && .venv/bin/python -m nunquant loop && make test`. A new numpy or scipy can move a written digit of a loop coefficient, and with it the behavioural study (the loop document, Behavioural study), so commit design/loop.toml and doc/loop.md with the new pins. tests/test_packages.py fails when an imported package has no pin or the installed version differs from its pin.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| src/nunquant/ | the package: topology, draw (xschem views), layout generators, ngspice runner |
+| src/nunquant/ | the package: loop coefficients (loop), behavioural model (modulator), the loop step (loop_step), topology, draw (xschem views), layout generators, ngspice runner |
 | design/ | design/sizing.json, the generated loop coefficients (design/loop.toml) and the generated xschem schematics and symbols |
 | benches/ | ngspice decks of the specification rows |
 | signoff/ | backend.toml, the copied limits file and pending |
 | doc/ | cell documents and the design review table |
 | tests/ | pytest; tests/fixtures/ holds the coefficient table cut from the paper |
+| constraints.txt | the pinned version of every Python package in `.venv` |
 | tools/ | tools/cut_coefficient_table.py, which cuts that table from the reference copy |
 
 The limits file signoff/backend.limits.toml is a copy of the project's locked specification, made by `rsync -rl --exclude pending ../shared/lock/ .` and never edited.

@@ -11,7 +11,7 @@ The NTF is the fourth-order one with optimised zeros of Table I in "Compensating
 
 ## Coefficients
 
-The gains are found by impulse-response matching. The pulse response of each integrator output and of the direct path is sampled exactly with the matrix exponential, and k0 to k4 are solved by least squares over the first 40 samples so that the loop filter's response equals -L(z), where L(z) = 1/NTF(z) - 1. Samples are left limits, so an edge at a sampling instant counts as not yet taken. At ELD 1.5 the second sample of L(z) is reached only by the fast loop, so a = L[1] and k0 to k4 match the remaining samples. The largest residual of the match is 3.8e-12, so every row is an exact solution. A negative set would mean that the DAC's inversion was dropped, and `nunquant loop` refuses it.
+The gains are found by impulse-response matching. The pulse response of each integrator output and of the direct path is sampled exactly with the matrix exponential, and k0 to k4 are solved by least squares over the first 40 samples so that the loop filter's response equals -L(z), where L(z) = 1/NTF(z) - 1. Samples are left limits, so an edge at a sampling instant counts as not yet taken. At ELD 1.5 the second sample of L(z) is reached only by the fast loop, so a = L[1] and k0 to k4 match the remaining samples. Every residual of the match lies below 1e-9, so every row is an exact solution. The step prints this bound rather than the residuals themselves, whose digits change with the rounding of the linear-algebra library on each processor. A negative set would mean that the DAC's inversion was dropped, and `nunquant loop` refuses it.
 
 | ELD | coefficient | recomputed | published | error (%) | within 2 % |
 |---|---|---|---|---|---|
@@ -34,15 +34,15 @@ The gains are found by impulse-response matching. The pulse response of each int
 
 The largest error is that of k2 at ELD 0 (5.21 %). The table holds 16 coefficient values, of which k0 at ELD 0 is zero by the loop's structure and is compared exactly.
 
-Put back into the loop, each recomputed row gives the NTF denominator of the table:
+Put back into the loop, each recomputed row gives the NTF denominator of the table, and every term beyond b4 lies below 1e-9:
 
-| ELD | b0 | b1 | b2 | b3 | b4 | largest term beyond b4 |
-|---|---|---|---|---|---|---|
-| 0 | 1.0000 | -2.6340 | 2.7570 | -1.3320 | 0.2480 | 1.7e-13 |
-| 0.5 | 1.0000 | -2.6340 | 2.7570 | -1.3320 | 0.2480 | 5.9e-12 |
-| 1.5 | 1.0000 | -2.6340 | 2.7570 | -1.3320 | 0.2480 | 1.2e-11 |
+| ELD | b0 | b1 | b2 | b3 | b4 |
+|---|---|---|---|---|---|
+| 0 | 1.0000 | -2.6340 | 2.7570 | -1.3320 | 0.2480 |
+| 0.5 | 1.0000 | -2.6340 | 2.7570 | -1.3320 | 0.2480 |
+| 1.5 | 1.0000 | -2.6340 | 2.7570 | -1.3320 | 0.2480 |
 
-The NTF of each loop is also computed from the sampled integrators, the direct path and the fast loop rather than from L(z). The poles of every row are those of NTF_ideal within 3e-10. At ELD 1.5 they lie within 2e-10, with magnitudes 0.6149 and 0.8099. The fast loop puts a zero at z = -1.352133 (-a = -1.352133), and the nearest pole lies 1.960 away, so no pole cancels it and NTF = (1 + a z^-1) NTF_ideal.
+The NTF of each loop is also computed from the sampled integrators, the direct path and the fast loop rather than from L(z). The poles of every row are those of NTF_ideal within 1e-8. At ELD 1.5 their magnitudes are 0.6149 and 0.8099. The fast loop puts a zero at z = -1.352133 (-a = -1.352133), and the nearest pole lies 1.960 away, so no pole cancels it and NTF = (1 + a z^-1) NTF_ideal.
 
 ## ELD 0 row
 
@@ -68,40 +68,42 @@ The published ELD 0 row gives b4 = 0.2339 against 0.248. The published ELD 1.5 r
 
 ## Behavioural study
 
-The modulator is simulated with the recomputed coefficients and a 4-bit mid-rise quantizer of 16 levels over a 0.8 V full scale. The sine enters the first integrator, and the simulation is exact in continuous time: the integrators advance by the matrix exponential between the DAC edges, and the sine's share is integrated in closed form. Each run has 16384 cycles after 512 cycles of warm-up, a sine in bin 109 and a periodic Hann window, and draws no random numbers. Amplitudes are fractions of half the full scale (0.4 V).
+The modulator is simulated with the recomputed coefficients, as the coefficient file holds them (8 decimals), and a 4-bit mid-rise quantizer of 16 levels over a 0.8 V full scale. The sine enters the first integrator, and the simulation is exact in continuous time: the integrators advance by the matrix exponential between the DAC edges, and the sine's share is integrated in closed form. Each run has 16384 cycles after 512 cycles of warm-up, a sine in bin 109 and a periodic Hann window, and draws no random numbers. Amplitudes are fractions of half the full scale (0.4 V).
 
 | ELD | peak SQNR (dB) | at amplitude | largest amplitude without overload | the paper's stable amplitude | largest bounded amplitude |
 |---|---|---|---|---|---|
-| 0 | 104.8 | 0.8 | 0.85 | - | 0.92 |
-| 0.5 | 105.1 | 0.9 | 0.85 | 0.87 | 0.92 |
-| 1.5 | 96.9 | 0.8 | 0.74 | 0.75 | 0.85 |
+| 0 | 105.6 | 0.85 | 0.87 | - | 0.92 |
+| 0.5 | 105.4 | 0.85 | 0.86 | 0.87 | 0.92 |
+| 1.5 | 96.1 | 0.8 | 0.76 | 0.75 | 0.86 |
 
-The amplitude without overload is the largest of a grid from 0.6 in steps of 0.01 below the first at which the quantizer input leaves ±0.4 V. The bounded amplitude is the largest below the first at which the loop runs away. The paper's stable amplitudes (Section IV) differ from the first reading by at most 0.02. They are comparisons only, and the figures of this study move by one or two grid steps when the record, the sine or the simulation method changes.
+The amplitude without overload is the largest of a grid from 0.6 in steps of 0.01 below the first at which the quantizer input leaves ±0.4 V. The bounded amplitude is the largest below the first at which the loop runs away. The paper's stable amplitudes (Section IV) differ from the first reading by at most 0.01. They are comparisons only.
+
+The figures of this section come from the run of `nunquant loop` that wrote this document. A difference in the last bit of a quantizer input can flip a code, and a flipped code changes the rest of the record. At ELD 1.5, where |a| > 1, the fast loop makes every such difference grow until it flips one. A change in the arithmetic therefore moves each figure by one or two grid steps in amplitude and by up to 1 dB in SQNR, at every delay. The BLAS and LAPACK kernels, numpy's vector code and the maths library round differently from one processor to the next, and the step's earlier simulation, which used them, gave other figures on another machine. The simulation therefore computes the cycle matrices, the turning of the sine and every cycle of the loop in plain double-precision Python arithmetic, which IEEE 754 rounds in the same way on every processor, and takes the coefficients at their written digits. A fresh run gives this document byte for byte with other OpenBLAS kernels, with numpy's AVX-512 and AVX2 code switched off and with the maths library's FMA variants switched off (tests/test_loop.py). The figures still move when the record, the sine, the model or a written digit of a coefficient changes. A new version of numpy or scipy reaches them only through a written digit of a coefficient and through the last bits of the FFT, which lie far below a printed digit.
 
 SQNR against amplitude (dB):
 
 | amplitude | ELD 0 | ELD 0.5 | ELD 1.5 |
 |---|---|---|---|
-| 0.001 | 48.9 | 48.6 | 38.2 |
-| 0.003 | 57.8 | 57.6 | 47.6 |
-| 0.01 | 68.3 | 66.8 | 59.0 |
+| 0.001 | 48.9 | 48.6 | 39.0 |
+| 0.003 | 57.8 | 57.6 | 48.3 |
+| 0.01 | 68.3 | 66.8 | 58.3 |
 | 0.03 | 77.8 | 77.6 | 67.4 |
-| 0.1 | 85.2 | 85.7 | 78.5 |
-| 0.2 | 91.5 | 91.6 | 84.8 |
-| 0.3 | 95.7 | 95.1 | 88.1 |
-| 0.4 | 98.1 | 98.9 | 91.4 |
-| 0.5 | 100.3 | 100.4 | 93.1 |
-| 0.6 | 102.0 | 101.9 | 95.0 |
-| 0.7 | 102.1 | 103.1 | 95.2 |
-| 0.75 | 104.4 | 104.5 | 95.7 |
-| 0.8 | 104.8 | 103.6 | 96.9 |
-| 0.85 | 104.5 | 104.6 | 93.0 |
-| 0.9 | 103.2 | 105.1 | runs away |
+| 0.1 | 85.0 | 85.6 | 78.6 |
+| 0.2 | 92.1 | 91.6 | 85.7 |
+| 0.3 | 95.0 | 94.6 | 88.1 |
+| 0.4 | 98.9 | 98.8 | 90.1 |
+| 0.5 | 100.3 | 100.7 | 93.0 |
+| 0.6 | 102.3 | 101.5 | 94.6 |
+| 0.7 | 102.1 | 102.5 | 95.9 |
+| 0.75 | 104.6 | 104.0 | 95.9 |
+| 0.8 | 104.0 | 103.6 | 96.1 |
+| 0.85 | 105.6 | 105.4 | 92.8 |
+| 0.9 | 104.0 | 102.5 | runs away |
 | 0.95 | runs away | runs away | runs away |
 
-The fast loop raises the in-band noise by 6.97 dB in simulation (in-band noise of the ELD 1.5 loop over that of the ELD 0 loop, averaged over the amplitudes 0.1, 0.2, 0.3, 0.4, 0.5). The integral of |1 + a e^-jw|^2 |NTF_ideal|^2 over the band gives 7.42 dB, and the paper gives 7.5, which it states without a unit and which matches the figure in dB.
+The fast loop raises the in-band noise by 7.14 dB in simulation (in-band noise of the ELD 1.5 loop over that of the ELD 0 loop, averaged over the amplitudes 0.1, 0.2, 0.3, 0.4, 0.5). The integral of |1 + a e^-jw|^2 |NTF_ideal|^2 over the band gives 7.42 dB, and the paper gives 7.5, which it states without a unit and which matches the figure in dB.
 
-At amplitude 0.5 the linear model, a sine over white quantization noise (step^2 / 12) shaped by the NTF, predicts 100.0 dB at ELD 0 against 100.3 dB simulated; 100.0 dB at ELD 0.5 against 100.4 dB simulated; 92.6 dB at ELD 1.5 against 93.1 dB simulated.
+At amplitude 0.5 the linear model, a sine over white quantization noise (step^2 / 12) shaped by the NTF, predicts 100.0 dB at ELD 0 against 100.3 dB simulated; 100.0 dB at ELD 0.5 against 100.7 dB simulated; 92.6 dB at ELD 1.5 against 93.0 dB simulated.
 
 
 Note that |a| > 1, so the fast loop alone is unstable. A small difference in the quantizer input grows by a factor of 1.35 each cycle until it changes a code and the quantizer loop corrects it. A second simulation, which feeds the codes back through L(z) of the NTF instead of the integrators, therefore gives the codes of the ELD 1.5 loop only for its first cycles and agrees with it thereafter in SQNR, whereas at ELD 0 and 0.5 it gives identical codes over a record of 4096 cycles.
