@@ -7,7 +7,10 @@ import pytest
 from nunquant import loop, modulator
 
 NTF, _ = loop.read_table()
-COEFFICIENTS = {eld: loop.solve(NTF, eld) for eld in loop.ELDS}
+# the exact solution for the codes of the equivalent loop at ELD 0 and 0.5; the written gains, as the study
+# runs them, wherever a run depends on the fast loop's chaos, so that it is the same on every processor
+EXACT = {eld: loop.solve(NTF, eld) for eld in loop.ELDS}
+COEFFICIENTS = {eld: coefficients.written() for eld, coefficients in EXACT.items()}
 SETUP = modulator.Setup()
 
 
@@ -96,7 +99,7 @@ def test_simulated_sqnr_and_noise_increase_against_the_linear_model():
 
 @pytest.mark.parametrize("eld", [0.0, 0.5])
 def test_the_equivalent_loop_gives_the_same_codes(eld):
-    arguments = (COEFFICIENTS[eld], NTF, SETUP.volts(0.5), 27 / 4096, 4096)
+    arguments = (EXACT[eld], NTF, SETUP.volts(0.5), 27 / 4096, 4096)
     direct, equivalent = modulator.simulate(*arguments), modulator.simulate_equivalent(*arguments)
     assert np.array_equal(direct.codes, equivalent.codes)
     assert np.max(np.abs(direct.inputs - equivalent.inputs)) < 1e-4

@@ -23,10 +23,30 @@ POLE_BOUND = 1e-8
 # decimals of the coefficient file, which the behavioural study also simulates
 WRITTEN_DECIMALS = 8
 ELDS = (0.0, 0.5, 1.5)
+# terms of the cosine series; at pi the next is below 1e-40
+COSINE_TERMS = 30
 
 
 class LoopError(ValueError):
     pass
+
+
+def cosine(x):
+    """cos x for 0 <= x <= pi by its Taylor series in plain floats.
+
+    The behavioural loop turns a last-bit difference into other codes, and the maths library's cos rounds
+    differently where the processor has FMA, so the NTF zeros are computed the same way everywhere.
+    """
+    if not 0.0 <= x <= math.pi:
+        raise LoopError(f"cosine takes 0 to pi, not {x!r}")
+    square = x * x
+    terms = [1.0]
+    for k in range(1, COSINE_TERMS):
+        terms.append(-terms[-1] * square / ((2 * k - 1) * (2 * k)))
+    total = 0.0
+    for term in reversed(terms):
+        total += term
+    return total
 
 
 @dataclass(frozen=True)
@@ -39,7 +59,8 @@ class Ntf:
 
     def zeros_polynomial(self):
         """Numerator of the NTF in powers of z^-1: the two resonator zero pairs on the unit circle."""
-        return np.convolve([1.0, -2.0 * math.cos(self.w1), 1.0], [1.0, -2.0 * math.cos(self.w2), 1.0])
+        first, second = -2.0 * cosine(self.w1), -2.0 * cosine(self.w2)
+        return np.array([1.0, first + second, 2.0 + first * second, first + second, 1.0])
 
     def loop_filter(self, count):
         """Impulse response of L(z) = 1/NTF(z) - 1."""
