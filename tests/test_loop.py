@@ -267,3 +267,11 @@ def test_the_rounding_ranges_hold_the_central_values():
     b, low, high = loop.published_denominator_range(NTF, 0.0, PUBLISHED[0.0])
     assert all(lo <= value <= hi for lo, value, hi in zip(low, b, high))
     assert low[4] < high[4]
+
+
+def test_the_cosine_series_against_the_maths_library():
+    for x in (0.0, NTF.w1, NTF.w2, 1.0, math.pi / 2, 3.0, math.pi):
+        assert loop.cosine(x) == pytest.approx(math.cos(x), abs=1e-15)
+    for x in (-0.01, math.pi + 0.01):
+        with pytest.raises(loop.LoopError, match="takes 0 to pi"):
+            loop.cosine(x)
