@@ -1,7 +1,8 @@
-import ast
 from pathlib import Path
 
 import pytest
+
+from conftest import import_statements
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "src"
@@ -18,20 +19,16 @@ def module_names(source):
 
 
 def imported(path, modules):
-    """Modules of the tree that a file imports anywhere, function bodies included; a file that does not parse fails."""
+    """Modules of the tree that a file imports anywhere, function bodies included."""
     found = set()
-    for node in ast.walk(ast.parse(path.read_text(), filename=str(path))):
-        if isinstance(node, ast.Import):
-            found |= {alias.name for alias in node.names if alias.name in modules}
-        elif isinstance(node, ast.ImportFrom) and node.module:
-            if node.level:
-                raise ValueError(f"{path}: relative import of {node.module}")
-            for alias in node.names:
-                name = f"{node.module}.{alias.name}"
-                if name in modules:
-                    found.add(name)
-                elif node.module in modules:
-                    found.add(node.module)
+    for module, names in import_statements(path):
+        if not names and module in modules:
+            found.add(module)
+        for name in names:
+            if f"{module}.{name}" in modules:
+                found.add(f"{module}.{name}")
+            elif module in modules:
+                found.add(module)
     return found
 
 

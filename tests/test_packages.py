@@ -1,4 +1,3 @@
-import ast
 import importlib.metadata
 import re
 import sys
@@ -6,6 +5,8 @@ import tomllib
 from pathlib import Path
 
 import pytest
+
+from conftest import import_statements
 
 ROOT = Path(__file__).resolve().parents[1]
 CONSTRAINTS = ROOT / "constraints.txt"
@@ -53,19 +54,13 @@ def imported_distributions(folders):
     found = {}
     for folder in folders:
         for path in sorted(folder.rglob("*.py")):
-            for node in ast.walk(ast.parse(path.read_text(), filename=str(path))):
-                if isinstance(node, ast.Import):
-                    tops = [alias.name.split(".")[0] for alias in node.names]
-                elif isinstance(node, ast.ImportFrom) and node.module and not node.level:
-                    tops = [node.module.split(".")[0]]
-                else:
+            for module, _ in import_statements(path):
+                top = module.split(".")[0]
+                if top in sys.stdlib_module_names or top in ("nunquant", "conftest") or top.startswith("test_"):
                     continue
-                for top in tops:
-                    if top in sys.stdlib_module_names or top == "nunquant" or top.startswith("test_") or top == "conftest":
-                        continue
-                    if top not in owners:
-                        raise PinError(f"{path}: no installed distribution provides {top}")
-                    found.setdefault(top, {canonical(name) for name in owners[top]})
+                if top not in owners:
+                    raise PinError(f"{path}: no installed distribution provides {top}")
+                found.setdefault(top, {canonical(name) for name in owners[top]})
     return found
 
 
