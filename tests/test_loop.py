@@ -275,3 +275,20 @@ def test_the_cosine_series_against_the_maths_library():
     for x in (-0.01, math.pi + 0.01):
         with pytest.raises(loop.LoopError, match="takes 0 to pi"):
             loop.cosine(x)
+
+
+def test_the_row_step_is_at_or_above_every_printed_figure(fresh):
+    edge = fresh["edge"]
+    assert loop_step.DECISION_AFTER_LOOP_STEP == edge.row_step == 0.250
+    figures = [figure for run in edge.runs for figure in (run.distance.volts, run.sample_change)]
+    assert [run.amplitude for run in edge.runs] == [0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
+    assert edge.covered and loop_step.row_covers(figures)
+    assert all(loop_step.DECISION_AFTER_LOOP_STEP >= figure for figure in figures)
+
+
+def test_a_figure_just_above_the_row_step_fails_the_check():
+    assert loop_step.row_covers([0.2401, 0.250])
+    assert not loop_step.row_covers([0.2401, 0.2501])
+    assert not loop_step.row_covers([0.2501, 0.2401])
+    with pytest.raises(ValueError, match="no figures"):
+        loop_step.row_covers([])

@@ -166,3 +166,135 @@ def test_the_input_share_against_an_extended_precision_recursion():
         state = matrix[:4, :4] @ state + matrix[:4, 4] * np.cos(phase[n]) + matrix[:4, 5] * np.sin(phase[n])
     assert np.max(np.abs(share)) > 100
     assert float(np.max(np.abs(share - reference))) < 1e-8
+
+
+def test_the_continuous_input_keeps_the_samples_and_codes_of_simulate():
+    arguments = (COEFFICIENTS[1.5], NTF, SETUP.volts(0.5), SETUP.frequency, 2048)
+    record = modulator.simulate(*arguments, warmup=256)
+    waveform = modulator.continuous_input(*arguments, warmup=256)
+    assert np.array_equal(np.array(waveform.samples), record.inputs)
+    assert np.array_equal(np.array(waveform.codes), record.codes)
+    assert len(waveform.inside) == len(waveform.after_edge) == 2047
+    assert waveform.offsets == tuple(j / modulator.POINTS for j in range(1, modulator.POINTS))
+
+
+def test_the_continuous_input_against_a_piecewise_simulation():
+    from scipy.linalg import expm
+    fast = COEFFICIENTS[1.5]
+    amplitude, omega, count = SETUP.volts(0.5), 2 * math.pi * SETUP.frequency, 48
+    waveform = modulator.continuous_input(fast, NTF, amplitude, SETUP.frequency, count, points=4)
+    system = np.zeros((7, 7))
+    system[:4, :4] = loop.state_matrix(NTF)
+    system[0, 5], system[4, 5], system[5, 4], system[0, 6] = amplitude, -omega, omega, -1.0
+    gains, k0, a = np.array(fast.k[1:]), fast.k[0], fast.a
+
+    def earlier(values, m):
+        return values[m] if m >= 0 else 0.0
+
+    def with_dac(state, dac):
+        return np.r_[state[:6], dac]
+
+    # the integrators, the oscillator and the DAC from sample n, with v[n - 2] and y[n - 1] held until the falling edge
+    state = np.r_[np.zeros(4), 1.0, 0.0, 0.0]
+    for n in range(count - 1):
+        first, second = earlier(waveform.codes, n - 2), earlier(waveform.codes, n - 1)
+        edge = expm(system * 0.5) @ with_dac(state, first)
+        for offset, value in zip(waveform.offsets, waveform.inside[n]):
+            if offset <= 0.5:
+                x = expm(system * offset) @ with_dac(state, first)
+                expected = gains @ x[:4] - k0 * first - a * earlier(waveform.samples, n - 1)
+            else:
+                x = expm(system * (offset - 0.5)) @ with_dac(edge, second)
+                expected = gains @ x[:4] - k0 * second - a * waveform.samples[n]
+            assert value == pytest.approx(expected, abs=1e-9)
+        expected = gains @ edge[:4] - k0 * second - a * waveform.samples[n]
+        assert waveform.after_edge[n] == pytest.approx(expected, abs=1e-9)
+        state = expm(system * 0.5) @ with_dac(edge, second)
+        expected = gains @ state[:4] - k0 * second - a * waveform.samples[n]
+        assert waveform.samples[n + 1] == pytest.approx(expected, abs=1e-9)
+
+
+def test_the_continuous_input_meets_both_samples():
+    arguments = (COEFFICIENTS[1.5], NTF, SETUP.volts(0.7), SETUP.frequency, 1024)
+    gaps = []
+    for points in (16, 64):
+        waveform = modulator.continuous_input(*arguments, warmup=128, points=points)
+        starts = [abs(values[0] - sample) for values, sample in zip(waveform.inside, waveform.samples)]
+        ends = [abs(values[-1] - sample) for values, sample in zip(waveform.inside, waveform.samples[1:])]
+        gaps.append((max(starts), max(ends)))
+    # the ramps reach about 0.3 V a cycle, and a quarter of the time step leaves a quarter of the gap
+    assert gaps[0][0] < 0.025 and gaps[0][1] < 0.025
+    assert gaps[1][0] == pytest.approx(gaps[0][0] / 4, rel=0.2)
+    assert gaps[1][1] == pytest.approx(gaps[0][1] / 4, rel=0.2)
+
+
+def test_the_step_at_the_falling_edge_is_that_of_the_fast_loop_and_the_direct_path():
+    fast = COEFFICIENTS[1.5]
+    waveform = modulator.continuous_input(fast, NTF, SETUP.volts(0.6), SETUP.frequency, 1024, warmup=128)
+    at_edge = waveform.offsets.index(modulator.FALLING_EDGE)
+    y, v = waveform.samples, waveform.codes
+    for n in range(2, len(waveform.inside)):
+        step = waveform.inside[n][at_edge] - waveform.after_edge[n]
+        assert step == pytest.approx(fast.a * (y[n] - y[n - 1]) + fast.k[0] * (v[n - 1] - v[n - 2]), abs=1e-12)
+
+
+def test_the_continuous_input_refuses_what_it_cannot_build():
+    arguments = (NTF, SETUP.volts(0.5), SETUP.frequency, 256)
+    with pytest.raises(modulator.ModulatorError, match="ELD 0: the DAC steps 0 cycles after"):
+        modulator.continuous_input(COEFFICIENTS[0.0], *arguments)
+    with pytest.raises(modulator.ModulatorError, match="an even count"):
+        modulator.continuous_input(COEFFICIENTS[1.5], *arguments, points=15)
+    with pytest.raises(modulator.ModulatorError, match="runs away at cycle"):
+        modulator.continuous_input(COEFFICIENTS[1.5], NTF, SETUP.volts(0.95), SETUP.frequency, 4096)
+
+
+def made_up(samples, inside, after_edge, offsets=(0.25, 0.5, 0.75)):
+    return modulator.Waveform(tuple(samples), tuple(0.0 for _ in samples), offsets, tuple(inside), tuple(after_edge))
+
+
+def test_the_largest_distance_is_picked_in_either_order():
+    # three samples at zero, and the input 0.2 V and 0.1 V off just before the falling edge of the two cycles
+    larger_first = made_up((0.0, 0.0, 0.0), ((0.0, -0.2, 0.0), (0.0, 0.1, 0.0)), (0.0, 0.0))
+    larger_second = made_up((0.0, 0.0, 0.0), ((0.0, 0.1, 0.0), (0.0, -0.2, 0.0)), (0.0, 0.0))
+    assert modulator.largest_distance(larger_first) == modulator.Distance(0.2, 0, 0.5, False)
+    assert modulator.largest_distance(larger_second) == modulator.Distance(0.2, 1, 0.5, False)
+    # the sample that opens the cycle counts, and so does the input just after the edge
+    opening = made_up((0.0, 0.0, 0.3), ((0.0, 0.1, 0.0), (0.25, 0.3, 0.3)), (0.05, 0.3))
+    assert modulator.largest_distance(opening) == modulator.Distance(pytest.approx(0.3), 1, 0.0, False)
+    after = made_up((0.0, 0.3, 0.3), ((0.3, 0.3, 0.3), (0.3, 0.3, 0.3)), (-0.25, 0.3))
+    assert modulator.largest_distance(after) == modulator.Distance(pytest.approx(0.55), 0, 0.5, True)
+    assert modulator.largest_change([0.0, 0.3, 0.1]) == (pytest.approx(0.3), 0)
+    assert modulator.largest_change([0.0, 0.1, 0.4]) == (pytest.approx(0.3), 1)
+
+
+@pytest.mark.parametrize("waveform, message", [
+    (made_up((), (), ()), "the samples hold 0 values"),
+    (made_up((0.0,), (), ()), "the samples hold 1 values"),
+    (made_up((0.0, math.nan), ((0.0, 0.0, 0.0),), (0.0,)), "samples 1 is not a finite number"),
+    (made_up((0.0, 0.0), ((0.0, math.nan, 0.0),), (0.0,)), "cycle 0: the input at 0.5 is not a finite number"),
+    (made_up((0.0, 0.0), ((0.0, 0.0, 0.0),), (math.inf,)), "cycle 0: the input at 0.5 is not a finite number"),
+    (made_up((0.0, 0.0, 0.0), ((0.0, 0.0, 0.0),), (0.0,)), "3 samples need 2 cycles"),
+    (made_up((0.0, 0.0), ((0.0, 0.0),), (0.0,)), "cycle 0 holds 2 points, not 3"),
+    (made_up((0.0, 0.0), ((0.0, 0.0, 0.0),), (0.0,), offsets=(0.25, 0.4, 0.75)), "no point of the cycle lies on the"),
+])
+def test_a_missing_or_garbled_record_fails_clearly(waveform, message):
+    with pytest.raises(modulator.ModulatorError, match=message):
+        modulator.largest_distance(waveform)
+
+
+def test_a_missing_or_garbled_change_record_fails_clearly():
+    with pytest.raises(modulator.ModulatorError, match="the codes hold 0 values"):
+        modulator.largest_change([], "codes")
+    with pytest.raises(modulator.ModulatorError, match="samples 2 is not a finite number"):
+        modulator.largest_change([0.0, 0.1, math.nan])
+
+
+def test_the_largest_distance_against_a_hand_calculation():
+    fast = COEFFICIENTS[1.5]
+    runs = modulator.edge_runs(fast, NTF, SETUP)
+    largest = max(runs, key=lambda run: run.distance.volts)
+    # the step at the falling edge is a (y[n] - y[n - 1]) + k0 (v[n - 1] - v[n - 2]), which the largest change of
+    # each bounds. The ramp after the edge adds to the step or takes from it, and the model gives about 72 % of it.
+    hand = fast.a * largest.sample_change + fast.k[0] * largest.code_change
+    assert 0.5 * hand < largest.distance.volts <= hand
+    assert all(run.distance.volts >= run.sample_change for run in runs)

@@ -12,6 +12,9 @@ from nunquant import loop, modulator
 COEFFICIENTS_FILE = Path("design/loop.toml")
 DOC_FILE = Path("doc/loop.md")
 COMMAND = "nunquant loop"
+# the comparator row decision_after_loop_step: 245 mV on the far side of threshold k until the falling edge, then
+# 5 mV past it
+DECISION_AFTER_LOOP_STEP = 0.250
 
 
 @dataclass
@@ -23,6 +26,44 @@ class Study:
     bounded: float
     predicted_db: float
     simulated_db: float
+
+
+@dataclass
+class EdgeStudy:
+    eld: float
+    runs: list
+    largest: modulator.EdgeRun
+    # a times the largest sample change plus k0 times the largest DAC step of the largest run
+    hand_step: float
+    row_step: float
+    covered: bool
+
+
+def row_covers(figures, step=DECISION_AFTER_LOOP_STEP):
+    """Whether the row's step is at or above every figure; no figure at all is an error."""
+    figures = list(figures)
+    if not figures:
+        raise modulator.ModulatorError("no figures to hold the row's step against")
+    return all(step >= figure for figure in figures)
+
+
+def edge_study(coefficients, ntf, setup):
+    runs = modulator.edge_runs(coefficients, ntf, setup)
+    largest = max(runs, key=lambda run: run.distance.volts)
+    hand_step = coefficients.a * largest.sample_change + coefficients.k[0] * largest.code_change
+    figures = [figure for run in runs for figure in (run.distance.volts, run.sample_change)]
+    return EdgeStudy(coefficients.eld, runs, largest, float(hand_step), DECISION_AFTER_LOOP_STEP, row_covers(figures))
+
+
+def place(distance):
+    """Where in its cycle a largest distance lies, in words."""
+    if distance.after_edge:
+        return "just after the falling edge"
+    if distance.offset == modulator.FALLING_EDGE:
+        return "just before the falling edge"
+    if distance.offset == 0.0:
+        return "at the sample that opens the cycle"
+    return f"{distance.offset:g} of a cycle after the sample"
 
 
 def run(table=loop.TABLE, setup=None):
@@ -74,15 +115,21 @@ def run(table=loop.TABLE, setup=None):
         "simulated": modulator.measured_noise_increase_db(studies[0.0].points, studies[1.5].points, setup),
         "paper": paper["noise_increase"],
     }
+    edge = edge_study(written[1.5], ntf, setup)
     return dict(ntf=ntf, table=Path(table), published=published, recomputed=recomputed, entries=entries,
                 worst=loop.worst(entries), returned=returned, ntf_check=checks[1.5], checks=checks,
-                attempts=attempts, published_back=published_back, studies=studies, increase=increase, setup=setup,
+                attempts=attempts, published_back=published_back, studies=studies, increase=increase, edge=edge,
+                points=modulator.POINTS, setup=setup,
                 round_trip_bound=loop.ROUND_TRIP_BOUND, pole_bound=loop.POLE_BOUND,
                 paper_stable={0.5: paper["stable_amplitude_conventional"], 1.5: paper["stable_amplitude_fast_loop"]})
 
 
 def _f(value, digits=4):
     return f"{value:.{digits}f}"
+
+
+def _mv(volts):
+    return f"{volts * 1e3:.1f}"
 
 
 def text_report(result):
@@ -116,6 +163,19 @@ def text_report(result):
     increase = result["increase"]
     lines.append(f"in-band noise of (1 + a z^-1): {increase['simulated']:.2f} dB simulated, "
                  f"{increase['hand']:.2f} dB by the integral, paper {increase['paper']:g}")
+    lines.append("")
+    edge = result["edge"]
+    lines.append(f"continuous quantizer input at ELD {edge.eld:g}, {result['points']} points a cycle: "
+                 "largest distance from the next sample over the cycle before it")
+    lines.append(f"{'amplitude':>9} {'distance mV':>12} {'cycle':>6}  {'where':<28} {'sample change mV':>16}")
+    for run in edge.runs:
+        lines.append(f"{run.amplitude:>9g} {_mv(run.distance.volts):>12} {run.distance.cycle:>6}  "
+                     f"{place(run.distance):<28} {_mv(run.sample_change):>16}")
+    largest = edge.largest
+    lines.append(f"decision_after_loop_step: {_mv(edge.row_step)} mV, at or above the largest distance "
+                 f"({_mv(largest.distance.volts)} mV at {largest.amplitude:g}): {'yes' if edge.covered else 'NO'}")
+    lines.append(f"by hand at {largest.amplitude:g}: a x {_mv(largest.sample_change)} mV + k0 x "
+                 f"{_mv(largest.code_change)} mV = {_mv(edge.hand_step)} mV for the step at the falling edge")
     return "\n".join(lines)
 
 
@@ -137,6 +197,17 @@ def toml_report(result):
                 f"peak_amplitude = {study.peak.amplitude:g}", f"largest_without_overload = {study.without_overload:.2f}",
                 f"largest_bounded = {study.bounded:.2f}", f"sqnr_at_half_db = {study.simulated_db:.1f}",
                 f"linear_model_at_half_db = {study.predicted_db:.1f}", ""]
+    edge = result["edge"]
+    out += ["[study.edge]", f"eld = {edge.eld:g}", f"points_per_cycle = {result['points']}",
+            f"decision_after_loop_step_mv = {_mv(edge.row_step)}",
+            f"at_or_above_largest_distance = {'true' if edge.covered else 'false'}",
+            f"hand_step_mv = {_mv(edge.hand_step)}", ""]
+    for run in edge.runs:
+        out += ["[[study.edge.run]]", f"amplitude = {run.amplitude:g}",
+                f"largest_distance_mv = {_mv(run.distance.volts)}", f"cycle = {run.distance.cycle}",
+                f"offset = {run.distance.offset:g}", f"after_edge = {'true' if run.distance.after_edge else 'false'}",
+                f"largest_sample_change_mv = {_mv(run.sample_change)}",
+                f"largest_dac_step_mv = {_mv(run.code_change)}", ""]
     return "\n".join(out)
 
 
@@ -145,6 +216,8 @@ def doc_report(result):
                                      keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True,
                                      undefined=jinja2.StrictUndefined)
     environment.filters["f"] = _f
+    environment.filters["mv"] = _mv
+    environment.filters["place"] = place
     environment.filters["power"] = loop.power_of_ten
     return environment.get_template("loop.md.j2").render(command=COMMAND, bar=loop.BAR_PERCENT,
                                                          decimals=loop.WRITTEN_DECIMALS, **result)

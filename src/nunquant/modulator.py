@@ -12,6 +12,10 @@ from nunquant import loop
 DIVERGED = 100.0
 # terms of the Taylor series after scaling to a norm of 0.5; the 21st is below 1e-25
 TAYLOR_TERMS = 20
+# the falling clock edge, in cycles after the sampling edge
+FALLING_EDGE = 0.5
+# points of the continuous input in each cycle; an even count puts one on the falling edge
+POINTS = 16
 
 
 class ModulatorError(ValueError):
@@ -91,11 +95,11 @@ def matrix_exponential(matrix):
     return result
 
 
-def _cycle_matrices(ntf, tau_d, omega, amplitude, order):
-    """State transition over one clock cycle and the weights of the two DAC values held in it.
+def _system(ntf, omega, amplitude, order):
+    """The four integrators, an oscillator (cos, sin) whose sine drives the first one, and the DAC value.
 
-    The state holds the four integrators and an oscillator (cos, sin) whose sine drives the first
-    integrator, so the input is integrated exactly. Everything is a list of plain floats.
+    The state is (x1, x2, x3, x4, cos, sin, DAC), so the input is integrated exactly. Everything is a list of
+    plain floats.
     """
     size = 6
     system = [[0.0] * (size + 1) for _ in range(size + 1)]
@@ -106,6 +110,13 @@ def _cycle_matrices(ntf, tau_d, omega, amplitude, order):
     system[5][4] = omega
     # the last column carries the DAC value, which enters inverted
     system[0][size] = -1.0
+    return system
+
+
+def _cycle_matrices(ntf, tau_d, omega, amplitude, order):
+    """State transition over one clock cycle and the weights of the two DAC values held in it."""
+    size = 6
+    system = _system(ntf, omega, amplitude, order)
 
     def step(length):
         return matrix_exponential([[value * length for value in row] for row in system])
@@ -249,6 +260,166 @@ def simulate_equivalent(coefficients, ntf, amplitude, frequency, count, quantize
     return Record(np.array(codes[warmup:]), np.array(inputs[warmup:]), None)
 
 
+# continuous time
+
+@dataclass(frozen=True)
+class Waveform:
+    """The quantizer input of a record between its samples.
+
+    Cycle n runs from sample n to sample n + 1. inside[n][j] is the input at n + offsets[j], taken as a left limit
+    like the samples, so the point on the falling edge holds the input just before it and after_edge[n] the input
+    just after it.
+    """
+
+    samples: tuple
+    codes: tuple
+    offsets: tuple
+    inside: tuple
+    after_edge: tuple
+    edge: float = FALLING_EDGE
+
+
+@dataclass(frozen=True)
+class Distance:
+    volts: float
+    # the distance is taken from sample cycle + 1
+    cycle: int
+    offset: float
+    after_edge: bool
+
+
+def _weights(system, gains, offset):
+    """Weights in the loop filter's output, offset cycles into a cycle, of the state and the oscillator at its start
+    and of the DAC values held before and after the falling edge."""
+    size = 6
+    whole = matrix_exponential([[value * offset for value in row] for row in system])
+    state = [_dot(gains, [row[i] for row in whole[:4]]) for i in range(size)]
+    if offset <= FALLING_EDGE:
+        return (*state, _dot(gains, [row[size] for row in whole[:4]]), 0.0)
+    first = matrix_exponential([[value * FALLING_EDGE for value in row] for row in system])
+    rest = matrix_exponential([[value * (offset - FALLING_EDGE) for value in row] for row in system])
+    held = [row[size] for row in first[:4]]
+    carried = [_dot(row[:4], held) for row in rest[:4]]
+    return (*state, _dot(gains, carried), _dot(gains, [row[size] for row in rest[:4]]))
+
+
+def continuous_input(coefficients, ntf, amplitude, frequency, count, quantizer=Quantizer(), order="w1 first", warmup=0,
+                     points=POINTS):
+    """The record of simulate with its quantizer input at points - 1 evenly spaced instants inside each cycle and
+    just after the falling edge.
+
+    Between samples the sine's share and the integrators ramp, while k0 times the DAC and a times the
+    sample-and-hold step at the falling edge. The samples and codes are those of simulate, bit for bit.
+    """
+    tau_d = coefficients.eld
+    delay = math.floor(tau_d)
+    if tau_d - delay != FALLING_EDGE:
+        raise ModulatorError(f"ELD {tau_d:g}: the DAC steps {tau_d - delay:g} cycles after the sampling edge, "
+                             f"not on the falling edge at {FALLING_EDGE:g}")
+    if points < 2 or points % 2:
+        raise ModulatorError(f"{points} points in a cycle; an even count puts one on the falling edge")
+    total = count + warmup
+    record = simulate(coefficients, ntf, amplitude, frequency, total, quantizer, order)
+    if record.diverged_at is not None:
+        raise ModulatorError(f"ELD {tau_d:g}, {amplitude:g} V: the loop runs away at cycle {record.diverged_at}")
+    codes, inputs = record.codes.tolist(), record.inputs.tolist()
+
+    omega = 2 * math.pi * frequency
+    transition, earlier, later = _cycle_matrices(ntf, tau_d, omega, amplitude, order)
+    system = _system(ntf, omega, amplitude, order)
+    gains = [float(k) for k in coefficients.k[1:]]
+    k0 = float(coefficients.k[0])
+    a = float(coefficients.a or 0.0)
+    offsets = tuple(j / points for j in range(1, points))
+    weights = [_weights(system, gains, offset) for offset in offsets]
+    first = [weight for offset, weight in zip(offsets, weights) if offset <= FALLING_EDGE]
+    second = [weight for offset, weight in zip(offsets, weights) if offset > FALLING_EDGE]
+    edge_state, edge_before = first[-1][:6], first[-1][6]
+
+    (p11, p12, p13, p14, c1, s1), (p21, p22, p23, p24, c2, s2), (p31, p32, p33, p34, c3, s3), \
+        (p41, p42, p43, p44, c4, s4) = (row[:6] for row in transition[:4])
+    (r11, r12), (r21, r22) = (row[4:6] for row in transition[4:6])
+    e1, e2, e3, e4 = earlier[:4]
+    l1, l2, l3, l4 = later[:4]
+
+    inside, after_edge = [], []
+    # the sine's path and the loop's path apart, as _input_share and simulate run them
+    u1 = u2 = u3 = u4 = 0.0
+    f1 = f2 = f3 = f4 = 0.0
+    cosine, sine = 1.0, 0.0
+    for n in range(total - 1):
+        before = codes[n - delay - 1] if n - delay - 1 >= 0 else 0.0
+        after = codes[n - delay] if n - delay >= 0 else 0.0
+        held, sample = (inputs[n - 1] if n >= 1 else 0.0), inputs[n]
+        if n >= warmup:
+            x1, x2, x3, x4 = u1 + f1, u2 + f2, u3 + f3, u4 + f4
+            values = [q1 * x1 + q2 * x2 + q3 * x3 + q4 * x4 + qc * cosine + qs * sine + before_weight * before
+                      - k0 * before - a * held
+                      for q1, q2, q3, q4, qc, qs, before_weight, _ in first]
+            values += [q1 * x1 + q2 * x2 + q3 * x3 + q4 * x4 + qc * cosine + qs * sine + before_weight * before
+                       + after_weight * after - k0 * after - a * sample
+                       for q1, q2, q3, q4, qc, qs, before_weight, after_weight in second]
+            inside.append(tuple(values))
+            after_edge.append(_dot(edge_state, (x1, x2, x3, x4, cosine, sine)) + edge_before * before
+                              - k0 * after - a * sample)
+        u1, u2, u3, u4 = (p11 * u1 + p12 * u2 + p13 * u3 + p14 * u4 + c1 * cosine + s1 * sine,
+                          p21 * u1 + p22 * u2 + p23 * u3 + p24 * u4 + c2 * cosine + s2 * sine,
+                          p31 * u1 + p32 * u2 + p33 * u3 + p34 * u4 + c3 * cosine + s3 * sine,
+                          p41 * u1 + p42 * u2 + p43 * u3 + p44 * u4 + c4 * cosine + s4 * sine)
+        f1, f2, f3, f4 = (p11 * f1 + p12 * f2 + p13 * f3 + p14 * f4 + e1 * before + l1 * after,
+                          p21 * f1 + p22 * f2 + p23 * f3 + p24 * f4 + e2 * before + l2 * after,
+                          p31 * f1 + p32 * f2 + p33 * f3 + p34 * f4 + e3 * before + l3 * after,
+                          p41 * f1 + p42 * f2 + p43 * f3 + p44 * f4 + e4 * before + l4 * after)
+        cosine, sine = r11 * cosine + r12 * sine, r21 * cosine + r22 * sine
+    return Waveform(tuple(inputs[warmup:]), tuple(codes[warmup:]), offsets, tuple(inside), tuple(after_edge))
+
+
+def _finite_record(values, what):
+    if len(values) < 2:
+        raise ModulatorError(f"the {what} hold {len(values)} values; a change needs two")
+    for n, value in enumerate(values):
+        if not math.isfinite(value):
+            raise ModulatorError(f"{what} {n} is not a finite number ({value!r})")
+
+
+def largest_change(values, what="samples"):
+    """Largest |values[n + 1] - values[n]| of a record and the n at which it starts; the first of equal ones."""
+    _finite_record(values, what)
+    best, where = -1.0, None
+    for n in range(len(values) - 1):
+        change = abs(values[n + 1] - values[n])
+        if change > best:
+            best, where = change, n
+    return best, where
+
+
+def largest_distance(waveform):
+    """Largest |y(t) - y[n + 1]| over cycle n, from sample n up to sample n + 1; the first of equal ones."""
+    samples = waveform.samples
+    _finite_record(samples, "samples")
+    if waveform.edge not in waveform.offsets:
+        raise ModulatorError(f"no point of the cycle lies on the falling edge at {waveform.edge:g}")
+    if len(waveform.inside) != len(samples) - 1 or len(waveform.after_edge) != len(samples) - 1:
+        raise ModulatorError(f"{len(samples)} samples need {len(samples) - 1} cycles, not {len(waveform.inside)} "
+                             f"inside and {len(waveform.after_edge)} after the edge")
+    best = Distance(-1.0, None, None, False)
+    for n, (values, after) in enumerate(zip(waveform.inside, waveform.after_edge)):
+        if len(values) != len(waveform.offsets):
+            raise ModulatorError(f"cycle {n} holds {len(values)} points, not {len(waveform.offsets)}")
+        points = [(0.0, False, samples[n])]
+        for offset, value in zip(waveform.offsets, values):
+            points.append((offset, False, value))
+            if offset == waveform.edge:
+                points.append((offset, True, after))
+        for offset, past, value in points:
+            if not math.isfinite(value):
+                raise ModulatorError(f"cycle {n}: the input at {offset:g} is not a finite number ({value!r})")
+            distance = abs(value - samples[n + 1])
+            if distance > best.volts:
+                best = Distance(distance, n, offset, past)
+    return best
+
+
 # study
 
 @dataclass(frozen=True)
@@ -264,6 +435,8 @@ class Setup:
     scan_start: float = 0.6
     scan_step: float = 0.01
     scan_count: int = 40
+    # amplitudes of the ELD 1.5 records whose continuous input is held against the next sample
+    edge_amplitudes: tuple = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
     quantizer: Quantizer = Quantizer()
 
     @property
@@ -291,6 +464,27 @@ def run_point(coefficients, ntf, amplitude, setup=Setup(), simulator=simulate):
     sqnr_db, noise = sqnr(record.codes, setup.signal_bin, ntf.osr)
     overloaded = bool(np.max(np.abs(record.inputs)) > setup.quantizer.full_scale / 2)
     return Point(amplitude, sqnr_db, noise, overloaded)
+
+
+@dataclass(frozen=True)
+class EdgeRun:
+    amplitude: float
+    distance: Distance
+    # largest change between two samples and between two codes, which is the largest DAC step
+    sample_change: float
+    code_change: float
+
+
+def edge_runs(coefficients, ntf, setup=Setup()):
+    """At each edge amplitude, the largest distance of the continuous input from the next sample and the largest
+    changes between samples and between codes."""
+    runs = []
+    for amplitude in setup.edge_amplitudes:
+        waveform = continuous_input(coefficients, ntf, setup.volts(amplitude), setup.frequency, setup.count,
+                                    setup.quantizer, warmup=setup.warmup)
+        runs.append(EdgeRun(amplitude, largest_distance(waveform), largest_change(waveform.samples)[0],
+                            largest_change(waveform.codes, "codes")[0]))
+    return runs
 
 
 def sweep(coefficients, ntf, setup=Setup(), run=run_point):

@@ -107,3 +107,22 @@ At amplitude 0.5 the linear model, a sine over white quantization noise (step^2 
 
 
 Note that |a| > 1, so the fast loop alone is unstable. A small difference in the quantizer input grows by a factor of 1.35 each cycle until it changes a code and the quantizer loop corrects it. A second simulation, which feeds the codes back through L(z) of the NTF instead of the integrators, therefore gives the codes of the ELD 1.5 loop only for its first cycles and agrees with it thereafter in SQNR, whereas at ELD 0 and 0.5 it gives identical codes over a record of 4096 cycles.
+
+## Quantizer input between samples
+
+The comparators decide at the sampling edge, but their input moves over the cycle before it. Over the cycle from sample n to sample n + 1 the input is the sine's share and the sum of the integrators, which ramp, less k0 times the DAC and a times the sample-and-hold. At ELD 1.5 the DAC takes up code v[n - 1] and the sample-and-hold takes up y[n] at the falling edge, half a cycle after sample n, so the input steps there by a (y[n] - y[n - 1]) + k0 (v[n - 1] - v[n - 2]). The simulation evaluates the input with the same matrix exponential as the samples at 15 evenly spaced instants inside each cycle and just after the falling edge, and it finds the largest distance from the next sample y[n + 1] over the cycle. An instant on an edge counts as before it, as for the samples.
+
+The records are those of the SQNR table at ELD 1.5. The figures come from the run of `nunquant loop` that wrote this document, and cycles are counted from the end of the warm-up.
+
+| amplitude | largest distance from the next sample (mV) | where | largest change between two samples (mV) |
+|---|---|---|---|
+| 0.3 | 239.9 | cycle 10903, just before the falling edge | 129.6 |
+| 0.4 | 228.3 | cycle 5969, just before the falling edge | 130.8 |
+| 0.5 | 239.6 | cycle 9553, just before the falling edge | 136.3 |
+| 0.6 | 234.9 | cycle 15419, just before the falling edge | 146.3 |
+| 0.7 | 240.4 | cycle 7230, just before the falling edge | 141.0 |
+| 0.8 | 233.6 | cycle 10400, just before the falling edge | 144.1 |
+
+The comparator row decision_after_loop_step holds the input 245 mV on the far side of threshold k until the falling edge and then steps it to 5 mV past the threshold, a step of 250.0 mV. That is at or above the largest distance of the table, 240.4 mV at amplitude 0.7.
+
+By hand, a = 1.3521 times the largest sample change (141.0 mV) and k0 = 0.9694 times the largest DAC step (150.0 mV) of the record at 0.7 give at most 336.0 mV for the step at the falling edge, and the model's 240.4 mV lies at 72 % of that, because the two largest changes need not fall in the same cycle and the integrators' ramp after the edge adds to the step or takes from it.
