@@ -1,8 +1,8 @@
 export PDK := ihp-sg13g2
 PYTHON := .venv/bin/python
-CELLS := comparator
+CELLS := comparator comparator_averaging
 
-.PHONY: all venv loop schematics netlists layouts signoff test pending clean
+.PHONY: all venv loop schematics netlists layouts signoff test pending study clean
 
 all: loop netlists layouts signoff
 
@@ -29,7 +29,7 @@ netlists: schematics $(CELLS:%=build/netlist/%.spice)
 build/netlist/%.spice: design/xschem/%.sch
 	$(PYTHON) -m nunquant.netlist $< build/netlist
 
-layouts: venv $(CELLS:%=build/gds/%.gds)
+layouts: venv build/gds/comparator.gds
 
 build/gds/comparator.gds: design/sizing.json src/nunquant/topology.py $(wildcard src/nunquant/layout/*.py)
 	$(PYTHON) -m nunquant.layout.comparator
@@ -39,6 +39,10 @@ signoff: netlists layouts
 
 test: venv netlists layouts
 	$(PYTHON) -m pytest -q
+
+# the comparator candidates of the redesign study, outside CI
+study: netlists
+	$(PYTHON) -m nunquant study
 
 pending:
 	@cat signoff/pending

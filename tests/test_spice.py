@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from nunquant import spice
@@ -106,3 +109,18 @@ def test_a_bad_seed_is_refused(tmp_path, seed):
 def test_a_seed_needs_a_control_block(tmp_path):
     with pytest.raises(spice.SimulationError, match=".control"):
         spice.compose("* title\nv1 a 0 1\n.op\n.end\n", [], spice.corners()["tt"], seed=3)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_cold", "ff_hot"])
+def test_a_sample_draws_resistor_and_capacitor_mismatch_from_sections_of_the_kit(name):
+    corner = spice.corners()[name]
+    plain = spice.header(corner).splitlines()
+    sample = spice.header(corner, seed=3).splitlines()
+    assert not any("_mismatch" in line for line in plain)
+    drawn = [line.split() for line in sample if line.startswith(".lib")]
+    assert {Path(path).name: section for _, path, section in drawn} == {
+        "cornerMOSlv.lib": f"mos_{corner.process}_mismatch",
+        "cornerRES.lib": f"res_{corner.res}_mismatch",
+        "cornerCAP.lib": f"cap_{corner.cap}_mismatch"}
+    for _, path, section in drawn:
+        assert re.search(rf"^\.lib {section}\s*$", Path(path).read_text(), re.IGNORECASE | re.MULTILINE)

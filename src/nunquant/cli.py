@@ -1,14 +1,16 @@
 import argparse
 import sys
 
-from nunquant import draw, headroom, loop_step, mismatch, sim
+from nunquant import benches, draw, headroom, loop_step, mismatch, sim, study
 
 COMMANDS = {
+    "benches": (benches.main, "write the decks of the other comparator cells from the comparator's decks"),
     "draw": (draw.main, "write xschem schematics and symbols from design/sizing.json"),
     "headroom": (headroom.main, "Vds above Vdsat of the comparator's static current sources at every corner"),
     "loop": (loop_step.main, "loop coefficients by impulse-response matching and the behavioural study"),
     "offset-budget": (mismatch.main, "input-referred offset of each comparator device's threshold mismatch"),
     "sim": (sim.main, "run a bench deck on the schematic netlists at the specification's corners"),
+    "study": (study.main, "the comparator candidates of the redesign through one set of benches"),
 }
 
 

@@ -14,9 +14,19 @@ PORT_DIRECTIONS = {
     "refn": "in", "ibias": "in", "clk": "in", "q": "out", "qb": "out",
 }
 PIN_SYMBOLS = {"in": "ipin", "out": "opin", "inout": "iopin"}
-GROUP_COLUMNS = ("bias", "pair", "load", "latch", "reset", "logic", "output")
+# left to right; a cell takes only the columns of its own groups
+GROUP_COLUMNS = ("network", "bias", "pair", "stage1", "load", "latch", "stage2", "reset", "logic", "output")
+# lower limits, w and l in um; the last one is a whole count
+SIZE_LIMITS = {
+    "nmos": (("w", 0.15), ("l", 0.13), ("ng", 1)),
+    "pmos": (("w", 0.15), ("l", 0.13), ("ng", 1)),
+    "rppd": (("w", 0.5), ("l", 0.5), ("segments", 1)),
+}
 
-CELLS = {"comparator": (topology.COMPARATOR, topology.COMPARATOR_PORTS)}
+CELLS = {
+    "comparator": (topology.COMPARATOR, topology.COMPARATOR_PORTS),
+    "comparator_averaging": (topology.COMPARATOR_AVERAGING, topology.COMPARATOR_AVERAGING_PORTS),
+}
 
 
 class SizingError(ValueError):
@@ -41,14 +51,17 @@ def load_sizing(path, cell):
     extra = sorted(set(sizes) - names)
     if missing or extra:
         raise SizingError(f"{path}: cell {cell} lacks sizes for {missing} and has unknown devices {extra}")
+    kinds = {device.name: device.kind for device in devices}
     for name, size in sizes.items():
-        for key, low in (("w", 0.15), ("l", 0.13), ("ng", 1)):
+        limits = SIZE_LIMITS[kinds[name]]
+        for key, low in limits:
             value = size.get(key) if isinstance(size, dict) else None
             if not isinstance(value, (int, float)) or isinstance(value, bool) or value < low:
                 raise SizingError(f"{path}: {cell}.{name}.{key} = {value!r}, needs a number of at least {low}")
-        if int(size["ng"]) != size["ng"]:
-            raise SizingError(f"{path}: {cell}.{name}.ng = {size['ng']!r} is not a whole number")
-        if size["w"] / size["ng"] < 0.15:
+        count = limits[-1][0]
+        if int(size[count]) != size[count]:
+            raise SizingError(f"{path}: {cell}.{name}.{count} = {size[count]!r} is not a whole number")
+        if kinds[name] != "rppd" and size["w"] / size["ng"] < 0.15:
             raise SizingError(f"{path}: {cell}.{name} has fingers narrower than 0.15 um")
     return sizes
 
@@ -57,23 +70,40 @@ def _number(value):
     return f"{value:g}"
 
 
+def resistor_segments(resistor, size):
+    """Name, plus and minus of each series segment of one resistor."""
+    count = int(size["segments"])
+    names = [f"{resistor.name}{index}" for index in range(1, count + 1)]
+    nodes = [resistor.plus] + [f"r{name}" for name in names[:-1]] + [resistor.minus]
+    return [(name, nodes[index], nodes[index + 1]) for index, name in enumerate(names)]
+
+
 def schematic_devices(cell, sizes):
     devices, _ = CELLS[cell]
+    groups = [group for group in GROUP_COLUMNS if any(device.group == group for device in devices)]
     rows = {}
     placed = []
     for device in devices:
-        column = GROUP_COLUMNS.index(device.group)
-        row = rows.get(column, 0)
-        rows[column] = row + 1
         size = sizes[device.name]
-        placed.append({
-            "name": device.name, "kind": device.kind, "drain": device.drain,
-            "gate": device.gate, "source": device.source, "bulk": device.bulk,
-            "w": _number(size["w"]), "l": _number(size["l"]), "ng": int(size["ng"]),
-            "x": 260 * column, "y": 120 * row,
-            # the kit's pmos symbol has its drain at the bottom
-            "drain_dy": 30 if device.kind == "pmos" else -30,
-        })
+        if device.kind == "rppd":
+            entries = [{
+                "name": name, "kind": device.kind, "plus": plus, "minus": minus, "body": device.body,
+                # the kit's symbol takes metres
+                "w": f"{size['w']:g}e-6", "l": f"{size['l']:g}e-6",
+            } for name, plus, minus in resistor_segments(device, size)]
+        else:
+            entries = [{
+                "name": device.name, "kind": device.kind, "drain": device.drain,
+                "gate": device.gate, "source": device.source, "bulk": device.bulk,
+                "w": _number(size["w"]), "l": _number(size["l"]), "ng": int(size["ng"]),
+                # the kit's pmos symbol has its drain at the bottom
+                "drain_dy": 30 if device.kind == "pmos" else -30,
+            }]
+        column = groups.index(device.group)
+        for entry in entries:
+            row = rows.get(column, 0)
+            rows[column] = row + 1
+            placed.append(dict(entry, x=260 * column, y=120 * row))
     return placed
 
 

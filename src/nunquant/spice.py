@@ -57,11 +57,12 @@ def model_dir():
 
 
 def header(corner, seed=None):
-    """Model sections of one corner; with a seed, the MOS section that draws device mismatch."""
+    """Model sections of one corner; with a seed, the sections that draw device mismatch."""
     models = model_dir() / "models"
-    mos = f"mos_{corner.process}" + ("_mismatch" if seed is not None else "")
-    sections = {"cornerMOSlv.lib": mos,
-                "cornerRES.lib": f"res_{corner.res}", "cornerCAP.lib": f"cap_{corner.cap}"}
+    # a sample draws the mismatch of resistors and capacitors too, as sign-off's samples do
+    end = "_mismatch" if seed is not None else ""
+    sections = {"cornerMOSlv.lib": f"mos_{corner.process}{end}",
+                "cornerRES.lib": f"res_{corner.res}{end}", "cornerCAP.lib": f"cap_{corner.cap}{end}"}
     lines = [f"* run at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C"
              + (f", mismatch seed {seed}" if seed is not None else "")]
     lines += [f".lib {models / library} {section}" for library, section in sections.items()]

@@ -1,4 +1,4 @@
-"""Transistor topology of the drawn cells.
+"""Device topology of the drawn cells.
 
 Sizes live in design/sizing.json; the nets of each device live here, so the
 schematic, the layout and the checks read one description.
@@ -18,12 +18,26 @@ class Device:
     group: str
 
 
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    kind: str
+    plus: str
+    minus: str
+    body: str
+    group: str
+
+
 def _n(name, drain, gate, source, group):
     return Device(name, "nmos", drain, gate, source, "vss", group)
 
 
 def _p(name, drain, gate, source, group):
     return Device(name, "pmos", drain, gate, source, "vdd", group)
+
+
+def _rppd(name, plus, minus, group):
+    return Resistor(name, "rppd", plus, minus, "vss", group)
 
 
 COMPARATOR_PORTS = ("vdd", "vss", "vip", "vin", "refp", "refn", "ibias", "clk", "q", "qb")
@@ -72,4 +86,44 @@ COMPARATOR = (
     _n("mon", "q", "sqb", "vss", "output"),
     _p("mobp", "qb", "sq", "vdd", "output"),
     _n("mobn", "qb", "sq", "vss", "output"),
+)
+
+COMPARATOR_AVERAGING_PORTS = ("vdd", "vss", "vip", "vin", "refp", "refn", "clk", "q", "qb")
+
+COMPARATOR_AVERAGING = (
+    # averaging network: a = (vip + refn) / 2, b = (vin + refp) / 2
+    _rppd("vipa", "vip", "a", "network"),
+    _rppd("refna", "refn", "a", "network"),
+    _rppd("vinb", "vin", "b", "network"),
+    _rppd("refpb", "refp", "b", "network"),
+    # first stage, integrates the pair current onto fa and fb
+    _n("t1", "cs", "clk", "vss", "stage1"),
+    _n("m1", "fa", "a", "cs", "stage1"),
+    _n("m2", "fb", "b", "cs", "stage1"),
+    _p("pa", "fa", "clk", "vdd", "stage1"),
+    _p("pb", "fb", "clk", "vdd", "stage1"),
+    # second stage, latches once fa or fb falls
+    _n("ck", "clkb", "clk", "vss", "stage2"),
+    _p("cp", "clkb", "clk", "vdd", "stage2"),
+    _p("t2", "t2", "clkb", "vdd", "stage2"),
+    _n("da", "op", "fa", "vss", "stage2"),
+    _n("db", "on", "fb", "vss", "stage2"),
+    _n("ln1", "op", "on", "vss", "stage2"),
+    _n("ln2", "on", "op", "vss", "stage2"),
+    _p("lp1", "op", "on", "t2", "stage2"),
+    _p("lp2", "on", "op", "t2", "stage2"),
+    # inverters
+    _p("sp", "sn", "op", "vdd", "logic"),
+    _n("sn", "sn", "op", "vss", "logic"),
+    _p("rp", "rn", "on", "vdd", "logic"),
+    _n("rn", "rn", "on", "vss", "logic"),
+    # sr latch of two nand gates, which drives the outputs
+    _p("qp1", "q", "sn", "vdd", "logic"),
+    _p("qp2", "q", "qb", "vdd", "logic"),
+    _n("qn1", "q", "sn", "na", "logic"),
+    _n("qn2", "na", "qb", "vss", "logic"),
+    _p("bp1", "qb", "rn", "vdd", "logic"),
+    _p("bp2", "qb", "q", "vdd", "logic"),
+    _n("bn1", "qb", "rn", "nb", "logic"),
+    _n("bn2", "nb", "q", "vss", "logic"),
 )

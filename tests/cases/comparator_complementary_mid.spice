@@ -1,0 +1,57 @@
+* comparator with two nmos pairs for comparators 5 to 11, with the preamplifier and latch of the complementary candidate
+* variant for the middle taps; its tails keep the 100 mv margin at tap 8 but not at taps 5 to 7 and 9 to 11 (ss_cold, vcm 0.57 v)
+.subckt comparator vdd vss vip vin refp refn ibias clk q qb
+*.PININFO vdd:B vss:B vip:I vin:I refp:I refn:I ibias:I clk:I q:O qb:O
+XMmb ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=10 m=1
+* pairs
+XMmta ta ibias vss vss sg13_lv_nmos w=6.4u l=2u ng=8 m=1
+XMmtb tb ibias vss vss sg13_lv_nmos w=6.4u l=2u ng=8 m=1
+XMm1a on vip ta vss sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMm2a op refp ta vss sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMm1b op vin tb vss sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMm2b on refn tb vss sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+* loads
+XMmlp on on vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1 m=1
+XMmln op op vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1 m=1
+* each input cancels the step the other couples into the outputs
+XCna on vin cap_cmim w=1.9u l=1.9u
+XCnb op vip cap_cmim w=1.9u l=1.9u
+* channel charge of m1a and m1b on the tails, cancelled by the opposite input
+XMmza ta vin ta vss sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+XMmzb tb vip tb vss sg13_lv_nmos w=12u l=0.5u ng=1 m=1
+* outputs shorted from the decision to the next reset; one finger keeps them symmetric
+XMme1 op s on vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMme2 op r on vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* strongarm
+XMmc tl clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMmi1 x1 op tl vss sg13_lv_nmos w=6u l=0.2u ng=1 m=1
+XMmi2 x2 on tl vss sg13_lv_nmos w=6u l=0.2u ng=1 m=1
+* their channels form while clk is low and take back the charge mi1 and mi2 release at reset
+XMmd1 clk op clk vss sg13_lv_nmos w=6u l=0.2u ng=1 m=1
+XMmd2 clk on clk vss sg13_lv_nmos w=6u l=0.2u ng=1 m=1
+XMmn1 lo1 lo2 x1 vss sg13_lv_nmos w=3u l=0.2u ng=1 m=1
+XMmn2 lo2 lo1 x2 vss sg13_lv_nmos w=3u l=0.2u ng=1 m=1
+XMmp1 lo1 lo2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMmp2 lo2 lo1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMmr1 lo1 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMmr2 lo2 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMmr3 x1 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMmr4 x2 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+* sr latch and output buffers as in the present cell
+XMmsp s lo1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMmsn s lo1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMmrp r lo2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMmrn r lo2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMmqp1 qa r vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMmqp2 sq sqb qa vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMmqn1 sq r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMmqn2 sq sqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMmbp1 qba s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMmbp2 sqb sq qba vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMmbn1 sqb s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMmbn2 sqb sq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMmop q sqb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMmon q sqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMmobp qb sq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMmobn qb sq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+.ends

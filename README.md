@@ -23,6 +23,8 @@ The machine's `signoff` command is a tool that this project needs; it is not par
 | `nunquant draw` | writes the xschem schematic and symbol of each drawn cell from design/sizing.json; bad sizing input is refused before anything is written |
 | `nunquant sim DECK` | runs a bench deck on the schematic netlist (or `--netlist`) at the specification's corners or those of `--corners-file`, for every combination of `--param` values |
 | `nunquant headroom` | Vds above Vdsat of each static current source in the comparator's signal path at taps 1, 8 and 15, input common modes 0.57 to 0.63 V and every corner; a margin under 100 mV fails |
+| `nunquant study [CANDIDATE ...]` | runs the comparator candidates of the redesign (tests/cases/) through the decision, loop-step, held-threshold, mismatch and power benches and prints the table of the comparator document; outside CI, about 4 minutes a candidate on 7 cores |
+| `nunquant benches` | writes the decks of comparator_averaging from the comparator's own decks |
 | `nunquant offset-budget` | the input-referred offset share of each comparator device's threshold mismatch, from the kit's Pelgrom coefficients and the offset bench |
 
 The layout generator runs as `python -m nunquant.layout.comparator` and writes build/gds/comparator.gds. The budget, device characterisation, optimiser and views steps are not built yet (signoff/pending).
