@@ -124,7 +124,7 @@ Comparator
      - After a cycle 100 mV or more below the threshold, a 5 mV decision at the next edge is lost at every corner, because the tail of the pair whose gate fell slews on 10 uA across about 145 fF and the preamplifier is still on the wrong side. The comparator remembers the previous sample for large steps, and for small ones too when they come at the falling edge: the extracted cell loses 5 mV after a 10 mV step there at tt and ff_hot.
      - The comparator must decide 5 mV correctly at the sampling edge after its input stood at the far end of the full scale until the falling edge before it, in both directions, at taps 1, 8 and 15, vcm 0.57 and 0.63 V and every corner, on the extracted cell.
      - The own row decision_time (benches/comparator_decision.sp); tests/test_comparator_timing.py (listed misses); the redesign study in the comparator document.
-     - Unmet for the signed-off comparator, listed: no decision in any of the 36 runs, and benches/comparator_setup.sp gives a setup time of 1.15 ns to 1.63 ns after a 10 mV step and more than 1.9 ns after 50 mV (extracted). The first redesign round's five candidates and the second round's three are compared in the comparator document (Redesign study). The second round's comparator_averaging, an rppd averaging network ahead of a double-tail latch, decides all 36 cases of the rule within 0.77 ns at ss_cold on its schematic, and all 36 after the loop's 250 mV step (decision_after_loop_step). Its rows run on the schematic in ``signoff run`` until its layout replaces the comparator's, which the pending list holds.
+     - Unmet for the signed-off comparator, listed: no decision in any of the 36 runs, and benches/comparator_setup.sp gives a setup time of 1.15 ns to 1.63 ns after a 10 mV step and more than 1.9 ns after 50 mV (extracted). The first redesign round's five candidates and the second round's three are compared in the comparator document (Redesign study). The second round's comparator_averaging, an rppd averaging network ahead of a double-tail latch, decides all 36 cases of the rule within 0.66 ns at ss_cold on its schematic, and all 36 after the loop's 250 mV step (decision_after_loop_step). Its rows run on the schematic in ``signoff run`` until its layout replaces the comparator's, which the pending list holds.
    * - C-2
      - At ss_cold and the lowest pair level, the tail keeps 106 mV of Vds but only -2.2 mV above its Vdsat, so the low pair's tail carries 8.1 uA against the high pair's 10.3 uA.
      - Every static current source of the signal path keeps 100 mV above its Vdsat at every corner, tap and vcm.
@@ -171,13 +171,13 @@ The five findings below were raised against the rewritten comparator paragraphs 
      - A systematic offset of 2.5 mV and a common-mode shift of 2.5 mV in the same direction use the whole 5 mV overdrive of the decision rows.
      - The trip point without mismatch, with the taps held, stays within 3 mV of (k - 8) x 50 mV at vcm 0.57, 0.6 and 0.63 V, every tap and corner, and 2 mV is decided within 0.8 ns at ss_cold after a cycle 2 mV on the other side.
      - The own row threshold_hold; tests/test_comparator_averaging.py (2 mV after 2 mV at ss_cold, and the held trip point against clocked decisions 1.5 mV either side of it).
-     - Met on the schematic: largest error 0.25 mV over 27 cases, and 2 mV decided in 0.68 ns at ss_cold. The signed-off comparator misses it by up to 7.75 mV.
+     - Met on the schematic: largest error 0.25 mV over 27 cases, and 2 mV decided in 0.70 ns at ss_cold. The signed-off comparator misses it by up to 7.75 mV.
    * - CR2
      - serious
      - Before the falling edge the quantizer input stands up to about 240 mV from the next sample, while samples differ by at most about 140 mV, so a row built from sampled steps is too weak.
      - The own row decision_after_loop_step steps the input by 250 mV at the falling edge; it moves later by the largest DAC delay once the budget step sets it.
      - The loop document (Quantizer input between samples) prints the largest distance, 228 mV to 240 mV at 0.3 to 0.8 of full scale, and tests/test_loop.py holds the row's 250 mV at or above it.
-     - Met on the schematic: all 36 cases decided, the slowest in 0.75 ns at ss_cold. The DAC delay is not set yet (budget step, pending).
+     - Met on the schematic: all 36 cases decided, the slowest in 0.64 ns at ss_cold. The DAC delay is not set yet (budget step, pending).
    * - CR3
      - serious
      - The level limits at 2.5 uA/um counted 100 mV of tail Vds, not 100 mV above Vdsat.
@@ -189,7 +189,7 @@ The five findings below were raised against the rewritten comparator paragraphs 
      - An rppd averaging network of 8 kOhm to 12 kOhm bows a 200 uA ladder by 0.32 LSB to 0.46 LSB at taps 1 and 15, loads the loop-filter output and halves the signal ahead of the latch's offset.
      - The network states its resistance, tap load, ladder current and loop-filter load, may pre-distort the ladder for its static load, and has a preamplifier gain of at least 1.7.
      - The comparator document (Comparator with averaging network) from `nunquant study` and benches/comparator_averaging_load.sp; tests/test_study.py checks the ladder calculation against a first-order hand sum; quantizer_static and backend_power when the quantizer is built.
-     - Stated: 7.62 kOhm per resistor, 23 uA at taps 1 and 15, a bow of 0.20 LSB at 0.5 mA of ladder current that the common mode does not move, 1.02 kOhm per side on the loop-filter output, and a first-stage gain of 3.2 (tt) to 3.5 (ss_cold). The ladder is not built yet.
+     - Stated: 7.62 kOhm per resistor, 23 uA at taps 1 and 15, a bow of 0.20 LSB at 0.5 mA of ladder current that the common mode does not move, 1.02 kOhm per side on the loop-filter output, and a first-stage gain of 3.0 (tt) to 3.5 (ss_cold). The ladder is not built yet.
    * - CR5
      - serious
      - A weak-inversion pair compresses more than a moderate-inversion pair at 30 mV of input, which moves the threshold of a comparator with two pairs at different levels.

@@ -126,4 +126,7 @@ COMPARATOR_AVERAGING = (
     _p("bp2", "qb", "q", "vdd", "logic"),
     _n("bn1", "qb", "rn", "nb", "logic"),
     _n("bn2", "nb", "q", "vss", "logic"),
+    # the losing side pulls its output low at once, so both outputs fall within one gate of op and on
+    _n("kq", "q", "on", "vss", "logic"),
+    _n("kqb", "qb", "op", "vss", "logic"),
 )

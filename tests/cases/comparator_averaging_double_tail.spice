@@ -46,4 +46,6 @@ XMbp1 qb rn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMbp2 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMbn1 qb rn nb vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMbn2 nb q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMkq q on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMkqb qb op vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends

@@ -154,7 +154,7 @@ The second round attacked the causes that the first round left: pairs at two lev
 | candidate | decision after full scale, of 36 (slowest) | decision after the loop step, of 36 (slowest) | trip point with the taps held, largest error (shift over vcm) | offset sigma, 40 samples from seed 1, tap 8, tt and ss_cold | supply current, tt and ff_hot | estimated area | run |
 |---|---|---|---|---|---|---|---|
 | present | 0 (tt lost, ss_cold lost, ff_hot lost) | 0 (tt lost, ss_cold lost, ff_hot lost) | 7.75 mV (15.00 mV), 15 of 27 within 3 mV | 5.8 mV, 6.2 mV | 94 uA, 119 uA | 732 um2 | `nunquant study present` |
-| averaging_double_tail (comparator_averaging) | 36 (tt 0.59 ns, ss_cold 0.77 ns, ff_hot 0.50 ns) | 36 (tt 0.58 ns, ss_cold 0.75 ns, ff_hot 0.50 ns) | 0.25 mV (0.50 mV), 27 of 27 within 3 mV | 6.0 mV, 5.3 mV | 114 uA, 143 uA | 384 um2 | `nunquant study averaging_double_tail` |
+| averaging_double_tail (comparator_averaging) | 36 (tt 0.51 ns, ss_cold 0.66 ns, ff_hot 0.44 ns) | 36 (tt 0.50 ns, ss_cold 0.64 ns, ff_hot 0.43 ns) | 0.25 mV (0.50 mV), 27 of 27 within 3 mV | 6.0 mV, 5.4 mV | 121 uA, 152 uA | 388 um2 | `nunquant study averaging_double_tail` |
 | averaging_double_tail_small | 36 (tt 0.58 ns, ss_cold 0.76 ns, ff_hot 0.49 ns) | 36 (tt 0.58 ns, ss_cold 0.76 ns, ff_hot 0.49 ns) | 0.25 mV (0.50 mV), 27 of 27 within 3 mV | 6.9 mV, 6.1 mV | 95 uA, 119 uA | 359 um2 | `nunquant study averaging_double_tail_small` |
 | averaging_strongarm | 24 (tt 0.67 ns, ss_cold lost, ff_hot 0.53 ns) | 24 (tt 0.67 ns, ss_cold lost, ff_hot 0.53 ns) | 0.25 mV (0.50 mV), 27 of 27 within 3 mV | 6.1 mV, 5.4 mV | 82 uA, 102 uA | 366 um2 | `nunquant study averaging_strongarm` |
 | complementary | 21 (tt lost, ss_cold lost, ff_hot lost) | 18 (tt lost, ss_cold lost, ff_hot lost) | 1.75 mV (3.00 mV), 27 of 27 within 3 mV | 6.2 mV, 5.3 mV (cell of the middle taps) | 72 uA, 86 uA (cell of the middle taps) | 474 um2 | `nunquant study complementary` |
@@ -163,18 +163,18 @@ A lost corner has at least one case without a decision. The areas include the bi
 
 The averaging network makes every comparator compare at one level. Resistors of equal value from vip and refn to node a, and from vin and refp to node b, give a = (vip + refn) / 2 and b = (vin + refp) / 2, so a - b = ((vip - vin) - (refp - refn)) / 2 and the common mode of a and b is (vcm + 0.6 V) / 2, 0.585 V to 0.615 V, whatever the tap. One pair then decides, and its threshold does not depend on the gm of anything. The common mode of the input reaches both gates alike, so the trip point with the taps held stays within the bench's resolution at every tap, vcm and corner. The price is the halved signal, which doubles the pair's offset at the input, a load on the taps and on the loop-filter output, and the settling of a and b through the resistors after a step.
 
-In the double-tail latch the first stage is a dynamic preamplifier. While clk is low, fa and fb are precharged to vdd and the pair is off. From the rising edge, the pair discharges fa and fb through a small tail switch, which keeps the pair near moderate inversion, and the second stage latches once fa or fb has fallen far enough to release its output. Every node is precharged in every cycle and no current flows while clk stands still, so the cell forgets the previous sample except through the settling of a and b, and it has no static current source for the headroom rule to hold. Its first stage divides the second stage's offset by 3.2 at tt and 3.5 at ss_cold. These are the trip-point shifts per millivolt of threshold of m1 (2.0 mV at the input) and of da (0.63 mV at tt, 0.58 mV at ss_cold) divided into each other, from the offset bench at tap 8 with one device's threshold moved by 10 mV through a source in its gate, as `nunquant offset-budget` does for the present cell.
+In the double-tail latch the first stage is a dynamic preamplifier. While clk is low, fa and fb are precharged to vdd and the pair is off. From the rising edge, the pair discharges fa and fb through a small tail switch, which keeps the pair near moderate inversion, and the second stage latches once fa or fb has fallen far enough to release its output. Every node is precharged in every cycle and no current flows while clk stands still, so the cell forgets the previous sample except through the settling of a and b, and it has no static current source for the headroom rule to hold. Its first stage divides the second stage's offset by 3.0 at tt and 3.5 at ss_cold. These are the trip-point shifts per millivolt of threshold of m1 (2.0 mV at the input) and of da (0.68 mV at tt, 0.58 mV at ss_cold) divided into each other, from the offset bench at tap 8 with one device's threshold moved by 10 mV through a source in its gate, as `nunquant offset-budget` does for the present cell.
 
 The same network ahead of the present StrongARM, with 16 um / 0.5 um input devices and the tail pulled to vdd while clk is low, decides every case at tt and ff_hot but none at ss_cold. At a gate level of 0.6 V and 1.14 V the StrongARM's input devices regenerate too slowly, and even 5 mV after a 5 mV cycle takes 0.83 ns at ss_cold, with an input hold time of 336 ps (`nunquant sim benches/comparator_hold.sp --netlist tests/cases/comparator_averaging_strongarm.spice --corner ss_cold --param tap=8`). Its supply current is lower (82 uA at tt) because it has no second stage.
 
 The complementary candidate keeps two pairs but gives each a level that it can take. For comparators 1 to 4 the low pair (vip against refp, 0.395 V to 0.455 V at ss_cold and tap 1) is PMOS, 24 um / 0.3 um at 0.14 uA/um in its own well with its body on its source, and is folded into the loads through NMOS cascodes. The high pair (refn against vin) stays NMOS, 9 um / 0.5 um at 0.35 uA/um. Comparators 12 to 15 use the same cell with its inputs and outputs swapped (tests/cases/comparator_complementary_high.spice), and comparators 5 to 11 a cell with two NMOS pairs (tests/cases/comparator_complementary_mid.spice). By hand, the PMOS source sits at most 0.895 V, which leaves 0.245 V for its tail against a Vdsat of about 0.12 V. Both pairs run at a gm/Id of about 32 at ss_cold, so they compress alike at 30 mV, and mirrors of one finger width set their current ratio at every corner. On the schematic (`nunquant sim tests/cases/comparator_complementary_op.sp --netlist tests/cases/comparator_complementary.spice --param tap=1 --param vcm=0.57,0.6,0.63`, also with `--corners-file design/crossings.toml`) the least headroom margin is 214 mV at tt, 125 mV at ss_cold and 140 mV at ff_hot, and the large-signal transconductances of the two paths at 30 mV match within 2.3 % at tt, ss_cold, ff_hot, sf and fs, and within 4.4 % at ff_cold. The trip point with the taps held stays within 1.75 mV at tap 1 at the three corners, but reaches 3.25 mV at ff_cold. The candidate fails on its memory and its offset. The fold adds a pole beside the output pole, so the 30 mV that each pair sees with the taps held have not cancelled 1 ns after a step, and the cases at vcm 0.57 V against the common mode are lost (21 and 18 of 36 decided). The preamplifier's gain is 0.76 at tt and tap 1 (`nunquant sim benches/comparator_preamp_ac.sp --netlist tests/cases/comparator_complementary.spice --corner tt --param tap=1`), so the latch's mismatch reaches the input undivided: 9.2 mV of offset sigma at tap 1 and tt, 7.9 mV at ss_cold (`nunquant study complementary --sample-tap 1`), where the study's tap 8 runs the cell of the middle taps. Attempts to raise the gain (a PMOS bleed, cross-coupled loads) lost the decisions, and a larger latch took the current at ff_hot over the share. Those variants are not kept. The cell of the middle taps keeps the 100 mV margin only at tap 8, and tap 4 at ss_cold is covered by neither cell.
 
-The double-tail candidate reached its final sizes in steps, each judged by its offset sigma at tap 8, its slowest decisions at ss_cold and its supply current at tt. Those sizing runs were made on variants of the candidate netlist that are not kept, so their figures are not given here. A first sizing with 2 um / 0.13 um devices in the second stage had far more offset sigma than the row allows. The kit's mismatch model draws a length deviation of 2 nm for every device, which at 0.13 um channel length gives far more offset than the area suggests, so the second stage's devices sit at 0.2 um. Resistors of 7.5 kOhm instead of 10 kOhm shortened the settling of a and b enough to keep the decisions after a full-scale step inside the high phase at ss_cold. Output buffers after the SR latch added more delay than they saved, so the NAND latch drives q and qb itself. Smaller precharge devices and logic then brought the current down. Going further, to 10 um input devices, a 2 um tail switch and a 3 um second-stage tail (averaging_double_tail_small), met the current share at tt but left the offset sigma at the limit of the row. A pull-up of cs during the reset phase shortened the settling of a and b but raised the current markedly, and a second stage of two NOR gates, or a second-stage tail gated by fa and fb instead of the clock, saved current but lost every decision at ss_cold. Those variants were not pursued.
+The double-tail candidate reached its final sizes in steps, each judged by its offset sigma at tap 8, its slowest decisions at ss_cold and its supply current at tt. Those sizing runs were made on variants of the candidate netlist that are not kept, so their figures are not given here. A first sizing with 2 um / 0.13 um devices in the second stage had far more offset sigma than the row allows. The kit's mismatch model draws a length deviation of 2 nm for every device, which at 0.13 um channel length gives far more offset than the area suggests, so the second stage's devices sit at 0.2 um. Resistors of 7.5 kOhm instead of 10 kOhm shortened the settling of a and b enough to keep the decisions after a full-scale step inside the high phase at ss_cold. Output buffers after the SR latch added more delay than they saved, so the NAND latch drives q and qb itself. With the NAND latch alone, the decisions that end with q low took one gate longer than those that end with q high, and at ss_hot among the crossings they passed the end of the high phase, so kq and kqb were added. Smaller precharge devices and logic then brought the current down. Going further, to 10 um input devices, a 2 um tail switch and a 3 um second-stage tail (averaging_double_tail_small), met the current share at tt but left the offset sigma at the limit of the row. A pull-up of cs during the reset phase shortened the settling of a and b but raised the current markedly, and a second stage of two NOR gates, or a second-stage tail gated by fa and fb instead of the clock, saved current but lost every decision at ss_cold. Those variants were not pursued.
 
 Where the figures fall short:
-- The current share. comparator_averaging draws 114 uA from vdd at tt and 143 uA at ff_hot, against a share of 100 uA at every corner. Most of it is the precharge of fa, fb and cs and the current that flows through the second stage's tail while fa still holds op low. The smaller sizing (averaging_double_tail_small) meets the share at tt, but 120 further samples at tap 15 put its offset sigma at 8.5 mV, against 7.6 mV for the chosen sizing (`nunquant study averaging_double_tail averaging_double_tail_small --samples 120 --first-seed 41 --sample-tap 15`), so the offset row was given the priority.
-- The offset margin. Sign-off's 40 samples give 7.1 mV to 7.3 mV on the schematic, 9 % to 11 % inside the row, and the 120 further samples at tap 15 give 7.6 mV at tt and 6.6 mV at ss_cold.
-- The margin of the decision rows at ss_cold. The slowest case takes 0.77 ns on the schematic, and the present comparator lost about 0.14 ns at ss_cold to its layout.
+- The current share. comparator_averaging draws 121 uA from vdd at tt and 152 uA at ff_hot, against a share of 100 uA at every corner. Most of it is the precharge of fa, fb and cs and the current that flows through the second stage's tail while fa still holds op low. The smaller sizing (averaging_double_tail_small) meets the share at tt, but 120 further samples at tap 15 put its offset sigma at 8.5 mV, against 7.7 mV for the chosen sizing (`nunquant study averaging_double_tail averaging_double_tail_small --samples 120 --first-seed 41 --sample-tap 15`), so the offset row was given the priority.
+- The offset margin. Sign-off's 40 samples give 7.1 mV to 7.3 mV on the schematic, 9 % to 11 % inside the row, and the 120 further samples at tap 15 give 7.7 mV at tt and 6.7 mV at ss_cold.
+- The margin of the decision rows. The slowest case takes 0.66 ns at ss_cold on the schematic, and 0.73 ns at ss_hot among the crossings. The present comparator lost about 0.14 ns at ss_cold to its layout.
 - The input hold time. The dynamic first stage integrates its input for 0.15 ns to 0.18 ns after the sampling edge (Comparator with averaging network, What changes at the ports).
 
 ## Layout
@@ -217,7 +217,7 @@ The cell takes no bias current, so it has no ibias port.
 
 Four rppd resistors of 7.62 kOhm, each drawn as four segments of 1 um by 7.1 um, form a = (vip + refn) / 2 and b = (vin + refp) / 2. The input pair m1 and m2 compares a with b, so the threshold is at vip - vin = refp - refn and the pair sits at (vcm + 0.6 V) / 2 at every tap.
 
-While clk is low, pa and pb hold fa and fb at vdd, the tail switch t1 is off and the pair carries no current. The clock inverter (ck, cp) turns the second stage's tail t2 off, and da and db, whose gates are fa and fb, hold op and on low. From the rising edge, t1 connects the pair's sources to vss and the pair discharges fa and fb, the one on the higher input faster. As fa or fb falls, da or db lets go of its output, t2 and the cross-coupled pairs lp1, lp2, ln1 and ln2 drive that output high and hold the other low. The inverters sp, sn, rp and rn load op and on alike whatever the SR latch holds (case C-3), and the SR latch of NAND gates (qp1 to bn2) drives q and qb through the reset phase.
+While clk is low, pa and pb hold fa and fb at vdd, the tail switch t1 is off and the pair carries no current. The clock inverter (ck, cp) turns the second stage's tail t2 off, and da and db, whose gates are fa and fb, hold op and on low. From the rising edge, t1 connects the pair's sources to vss and the pair discharges fa and fb, the one on the higher input faster. As fa or fb falls, da or db lets go of its output, t2 and the cross-coupled pairs lp1, lp2, ln1 and ln2 drive that output high and hold the other low. The inverters sp, sn, rp and rn load op and on alike whatever the SR latch holds (case C-3), and the SR latch of NAND gates (qp1 to bn2) drives q and qb through the reset phase. In a NAND latch an output rises one gate after its inverter but falls only after the other output has risen, so kq and kqb, whose gates are on and op, pull the losing output low at once. Their gates load op and on alike, and their drains change only once the second stage has decided.
 
 ### Sizing
 
@@ -230,7 +230,7 @@ While clk is low, pa and pb hold fa and fb at vdd, the tail switch t1 is off and
 | lp1, lp2 | 4 um / 0.2 um | regeneration; at 0.13 um the kit's length mismatch would dominate the offset |
 | t2 | 4 um / 0.13 um | regeneration speed against the current that flows while fa still holds op low |
 
-The first stage divides the second stage's offset by 3.2 at tt and 3.5 at ss_cold (Redesign study, Second round), above the 1.7 that the averaging network needs. The second stage still gives most of the offset, because the first stage's gain is bounded by the gm of the pair over the capacitance of fa and fb within the time before the second stage commits.
+The first stage divides the second stage's offset by 3.0 at tt and 3.5 at ss_cold (Redesign study, Second round), above the 1.7 that the averaging network needs. The second stage still gives most of the offset, because the first stage's gain is bounded by the gm of the pair over the capacitance of fa and fb within the time before the second stage commits.
 
 ### Measured figures
 
@@ -238,20 +238,20 @@ The schematic is build/netlist/comparator_averaging.spice after `make netlists`.
 
 | figure | tt | ss_cold | ff_hot | command |
 |---|---|---|---|---|
-| decision after a full-scale step, slowest of 12 (decision_time's case) | 0.59 ns | 0.77 ns | 0.50 ns | `nunquant study averaging_double_tail` |
-| decision after the loop's 250 mV step, slowest of 12 (decision_after_loop_step) | 0.58 ns | 0.75 ns | 0.50 ns | the same |
+| decision after a full-scale step, slowest of 12 (decision_time's case) | 0.51 ns | 0.66 ns | 0.44 ns | `nunquant study averaging_double_tail` |
+| decision after the loop's 250 mV step, slowest of 12 (decision_after_loop_step) | 0.50 ns | 0.64 ns | 0.43 ns | the same |
 | trip point with the taps held, largest error over taps 1, 8 and 15 and vcm 0.57, 0.6 and 0.63 V (threshold_hold) | 0.25 mV | 0.25 mV | 0.25 mV | the same |
-| offset sigma, 40 samples, tap 8 | 6.0 mV | 5.3 mV | | the same |
+| offset sigma, 40 samples, tap 8 | 6.0 mV | 5.4 mV | | the same |
 | offset sigma, 40 samples of sign-off's seeds, taps 1, 8 and 15 | 7.2 mV, 7.1 mV, 7.3 mV | | | `signoff sim signoff/backend.toml averaging_offset --corner tt --schematic --samples 40 --at tap=K` |
-| supply current at 500 MHz, tap 8 | 114 uA | | 143 uA | `nunquant study averaging_double_tail` |
-| estimated area | 359 um2 | | | the same, less the bench's bias diode |
-| decision, 5 mV after a cycle 5 mV on the other side, taps 1, 8 and 15 | 0.48 ns | 0.60 ns | 0.42 ns | `nunquant sim benches/comparator_averaging_hold.sp --netlist build/netlist/comparator_averaging.spice --param tap=1,8,15` |
+| supply current at 500 MHz, tap 8 | 121 uA | | 152 uA | the same |
+| estimated area | 363 um2 | | | the same, less the bench's bias diode |
+| decision, 5 mV after a cycle 5 mV on the other side, taps 1, 8 and 15 | 0.49 ns | 0.63 ns | 0.43 ns | `nunquant sim benches/comparator_averaging_hold.sp --netlist build/netlist/comparator_averaging.spice --param tap=1,8,15` |
 | input hold time after the edge, full-scale reversal | 160 ps | 184 ps | 148 ps | the same |
-| decision, 2 mV after a cycle 2 mV on the other side, tap 8 | | 0.68 ns | | the same with `--corner ss_cold --param overdrive=0.002 --param before=-0.002` |
+| decision, 2 mV after a cycle 2 mV on the other side, tap 8 | | 0.70 ns | | the same with `--corner ss_cold --param overdrive=0.002 --param before=-0.002` |
 | mean current out of refp and into vip at threshold 1 | 23.1 uA | 21.2 uA | 25.2 uA | `nunquant sim benches/comparator_averaging_load.sp --netlist build/netlist/comparator_averaging.spice --param tap=1,8,15` |
 | charge from refp and from vip within 0.3 ns of the sampling edge | 3.5 fC | 2.3 fC | 4.9 fC | the same |
 
-The trip point lies within the offset bench's resolution of 0.5 mV, so the largest error is given as 0.25 mV, the half step. The sign-off rows give the same figures on the schematic with the same decks (Sign-off).
+Among the corners outside CI (design/crossings.toml), all 84 decisions after a full-scale step and all 84 after the loop's step are reached, the slowest in 0.73 ns and 0.68 ns at ss_hot, and the trip point with the taps held stays within 0.25 mV in all 63 cases (`nunquant sim DECK --netlist build/netlist/comparator_averaging.spice --corners-file design/crossings.toml` with the decision, loop-step and offset decks of the cell and the parameters of their rows). The trip point lies within the offset bench's resolution of 0.5 mV, so the largest error is given as 0.25 mV, the half step. The sign-off rows give the same figures on the schematic with the same decks (Sign-off).
 
 ### What changes at the ports
 
@@ -268,4 +268,4 @@ The trip point lies within the offset bench's resolution of 0.5 mV, so the large
 
   Without correction the ladder needs about 0.5 mA to keep the threshold error at 0.2 LSB of the 0.25 LSB threshold_error row. The static part can instead be taken out by pre-distorting the ladder's segments, because it depends neither on the input nor on the common mode, and a ladder of rppd scales with the network's resistors at every resistor corner. The ladder current counts in supply_current. The ladder is not built yet.
 - **Clock and bias.** The cell needs only clk, makes its own inverted clock and draws no bias current.
-- **Current and area.** Fifteen cells draw 1.71 mA at tt and 2.15 mA at ff_hot, against 1.5 mA for the fifteen shares, and take about 5400 um2 of the 7500 um2 that the shares allow. With a ladder of 0.5 mA that leaves about 0.35 mA at ff_hot for the S/H, the clock buffer and the bias of the 3.0 mA supply_current row.
+- **Current and area.** Fifteen cells draw 1.82 mA at tt and 2.28 mA at ff_hot, against 1.5 mA for the fifteen shares, and take about 5400 um2 of the 7500 um2 that the shares allow. With a ladder of 0.5 mA that leaves about 0.22 mA at ff_hot for the S/H, the clock buffer and the bias of the 3.0 mA supply_current row, so the ladder must be pre-distorted and run on less.
