@@ -1,4 +1,4 @@
-* load of the averaging comparator on its inputs: mean current and the charge of each clock edge, input 5 mV either side of threshold k
+* comparator load on its inputs: mean current and the charge of each clock edge, input 5 mV either side of threshold k (written by nunquant benches from benches/comparator_load.sp)
 .param tap=1
 .param vcm=0.6
 .param overdrive=0.005

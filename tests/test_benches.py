@@ -9,7 +9,7 @@ def test_committed_decks_of_the_averaging_cell_are_those_written_from_the_compar
     for deck in Path("benches").glob("comparator_*.sp"):
         (tmp_path / deck.name).write_text(deck.read_text())
     written = benches.write("comparator_averaging", tmp_path)
-    assert len(written) == 5
+    assert len(written) == 6
     for path in written:
         assert path.read_text() == (Path("benches") / path.name).read_text().replace("benches/", f"{tmp_path}/", 1)
 

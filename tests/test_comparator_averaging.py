@@ -59,7 +59,7 @@ def test_the_tap_and_input_currents_agree_with_the_network_by_hand(netlist, tmp_
     size = json.loads(Path("design/sizing.json").read_text())["comparator_averaging"]["devices"]["refpb"]
     ohms = study.network_resistance(size)
     figures = run("benches/comparator_averaging_load.sp", netlist, tmp_path, "tt", tap=1)
-    # at threshold 1 refp sits at 0.425 V and vin at 0.775 V, so (refp - vin) / 2R flows out of refp
+    # at threshold 1 refp sits at 0.425 V and vin at 0.775 V, so (refp - vin) / 2R flows from refp into the cell
     expected = -1e6 * 0.35 / (2 * ohms)
     assert figures["refp_ua"] == pytest.approx(expected, rel=0.03)
     assert figures["vip_ua"] == pytest.approx(expected, rel=0.03)

@@ -81,7 +81,7 @@ def test_every_candidate_runs_the_same_benches():
     planned = [study.jobs(candidate) for candidate in study.CANDIDATES]
     keys = [sorted(map(str, found)) for found in planned]
     assert all(entry == keys[0] for entry in keys)
-    assert len(planned[0]) == 2 * 36 + 27 + 2 * study.SAMPLES + 2
+    assert len(planned[0]) == 2 * 36 + 27 + 2 * study.SAMPLES + 2 + 1
     more = study.jobs(study.CANDIDATES[0], study.Sampling(count=5, first=41, tap=15))
     assert sorted(key[2] for key in more if key[0] == "sample" and key[1] == "tt") == [41, 42, 43, 44, 45]
 
@@ -121,3 +121,17 @@ def test_a_candidate_with_a_cell_for_each_part_of_the_ladder_runs_each_at_its_ta
         params = dict(job.params)
         assert job.netlist == candidate.at(params["tap"])
     assert {job.netlist for job in planned.values()} == {candidate.netlist, *dict(candidate.taps).values()}
+
+
+def test_a_load_bench_without_one_of_its_figures_fails():
+    found = {"refp_ua": -23.1, "vip_ua": -23.1, "refp_kick_fc": 3.5, "vip_kick_fc": 3.5}
+    assert study.load_figures(found) == found
+    del found["vip_kick_fc"]
+    with pytest.raises(study.StudyError, match="vip_kick_fc"):
+        study.load_figures(found)
+
+
+def test_a_figure_that_rounds_to_zero_prints_without_a_sign():
+    assert study._tenths(-0.002) == "0.0"
+    assert study._tenths(-0.06) == "-0.1"
+    assert study._tenths(23.09) == "23.1"

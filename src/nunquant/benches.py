@@ -13,7 +13,7 @@ BIAS_PARAMETER = re.compile(r"^\.param bias=\S+\n", re.MULTILINE)
 # cell, its instance line, and the comparator decks it takes over
 CELLS = {
     "comparator_averaging": ("xdut vdd vss vip vin refp refn clk q qb comparator_averaging",
-                             ("decision", "loop_step", "offset", "hold", "power")),
+                             ("decision", "loop_step", "offset", "hold", "power", "load")),
 }
 
 

@@ -26,6 +26,7 @@ THRESHOLD_GRID = {"tap": (1, 8, 15), "vcm": (0.57, 0.6, 0.63)}
 SHEET_OHMS = 260.0
 HEAD_OHM_UM = 35.0
 LADDER_CURRENTS = (0.2e-3, 0.3e-3, 0.5e-3, 1e-3)
+LOAD_FIGURES = ("refp_ua", "vip_ua", "refp_kick_fc", "vip_kick_fc")
 # layout area over the summed device footprints, from the present cell's 731.7 um2 bounding box
 LAYOUT_FACTOR = 1.61
 # source and drain beside each finger, and the rppd heads, in um
@@ -69,6 +70,7 @@ class StudyError(RuntimeError):
 def network_resistance(size):
     """One resistor of the averaging network in ohms from its sizing entry, by the sheet and head resistance."""
     width = size["w"]
+    # the kit's model widens the body by 6 nm
     return size["segments"] * (SHEET_OHMS * size["l"] / (width + 0.006) + 2 * HEAD_OHM_UM / width)
 
 
@@ -154,6 +156,7 @@ def jobs(candidate, sampling=Sampling()):
     for corner in ("tt", "ff_hot"):
         found[("supply", corner)] = Job("benches/comparator_power.sp", candidate.at(8), corner,
                                         (("tap", 8), ("bias", candidate.bias)))
+    found[("load", "tt")] = Job("benches/comparator_load.sp", candidate.at(1), "tt", (("tap", 1), ("bias", candidate.bias)))
     return found
 
 
@@ -202,6 +205,13 @@ def threshold(figures):
     shift = max(max(values) - min(values) for values in shifts.values())
     within = sum(abs(value) <= THRESHOLD_LIMIT_MV for value in errors.values())
     return largest, shift, within, len(errors)
+
+
+def load_figures(found):
+    missing = [name for name in LOAD_FIGURES if name not in found]
+    if missing:
+        raise StudyError(f"no {', '.join(missing)} from the load bench")
+    return {name: found[name] for name in LOAD_FIGURES}
 
 
 def sigma(values):
@@ -253,6 +263,7 @@ class Row:
     sigma_mv: dict
     supply_ua: dict
     area_um2: float
+    load: dict
 
 
 def study(candidate, work, workers, sampling=Sampling()):
@@ -270,7 +281,13 @@ def study(candidate, work, workers, sampling=Sampling()):
     cells = {candidate.netlist, *dict(candidate.taps).values()}
     return Row(candidate, decisions(pick("decision")), decisions(pick("loop_step")), threshold(pick("threshold")),
                {corner: sigma(values) for corner, values in samples.items()}, supply,
-               max(area(Path(cell).read_text()) for cell in cells))
+               max(area(Path(cell).read_text()) for cell in cells), load_figures(results[("load", "tt")]))
+
+
+def _tenths(value):
+    # a figure that rounds to zero prints without its sign
+    text = f"{value:.1f}"
+    return "0.0" if text == "-0.0" else text
 
 
 def _slowest(slowest):
@@ -281,8 +298,9 @@ def table(rows, sampling=Sampling()):
     lines = ["| candidate | decision after full scale, of 36 (slowest) | decision after the loop step, of 36 (slowest) "
              "| trip point with the taps held, largest error (shift over vcm) "
              f"| offset sigma, {sampling.count} samples from seed {sampling.first}, tap {sampling.tap}, tt and ss_cold "
-             "| supply current, tt and ff_hot | estimated area |",
-             "|---|---|---|---|---|---|---|"]
+             "| supply current, tt and ff_hot | estimated area "
+             "| load at threshold 1, tt: mean current into the cell from refp and from vip, charge from each within 0.3 ns of the edge |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         largest, shift, within, total = row.threshold
         lines.append(
@@ -290,7 +308,9 @@ def table(rows, sampling=Sampling()):
             f"| {row.loop_step[0]} ({_slowest(row.loop_step[2])}) "
             f"| {largest:.2f} mV ({shift:.2f} mV), {within} of {total} within {THRESHOLD_LIMIT_MV:g} mV "
             f"| {row.sigma_mv['tt']:.1f} mV, {row.sigma_mv['ss_cold']:.1f} mV "
-            f"| {row.supply_ua['tt']:.0f} uA, {row.supply_ua['ff_hot']:.0f} uA | {row.area_um2:.0f} um2 |")
+            f"| {row.supply_ua['tt']:.0f} uA, {row.supply_ua['ff_hot']:.0f} uA | {row.area_um2:.0f} um2 "
+            f"| {_tenths(row.load['refp_ua'])} uA, {_tenths(row.load['vip_ua'])} uA, "
+            f"{_tenths(row.load['refp_kick_fc'])} fC, {_tenths(row.load['vip_kick_fc'])} fC |")
     return "\n".join(lines) + "\n"
 
 

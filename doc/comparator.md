@@ -149,17 +149,23 @@ The row decision_time therefore stays unmet with the analysis above and the five
 
 ### Second round
 
-The second round attacked the causes that the first round left: pairs at two levels with unequal currents, wide weak-inversion devices whose tails slew, a preamplifier gain below one, and the StrongARM's reset kick on a static preamplifier. Each candidate was first sized by hand and then run on its schematic. `nunquant study` runs every candidate through the same benches and prints the table below. It takes the netlists in tests/cases/ and the present schematic, runs decision_time's 36 cases and decision_after_loop_step's 36 cases with benches/comparator_decision.sp and benches/comparator_loop_step.sp, the trip point with the taps held (`ladder=0.6`) at taps 1, 8 and 15 and vcm 0.57, 0.6 and 0.63 V at every corner, 40 seeded mismatch samples at tap 8 at tt and ss_cold (resistor mismatch included), and benches/comparator_power.sp at tt and ff_hot. Candidates that need no bias run the power bench with `bias=0`, so their figure is the current from vdd alone. The area is the sum of the device footprints times 1.61, the ratio of the present cell's bounding box to its own footprints. Each row names the run that made it.
+The second round attacked the causes that the first round left: pairs at two levels with unequal currents, wide weak-inversion devices whose tails slew, a preamplifier gain below one, and the StrongARM's reset kick on a static preamplifier. Each candidate was first sized by hand and then run on its schematic. `nunquant study` runs every candidate through the same benches and prints the table below. It takes the netlists in tests/cases/ and the present schematic, runs decision_time's 36 cases and decision_after_loop_step's 36 cases with benches/comparator_decision.sp and benches/comparator_loop_step.sp, the trip point with the taps held (`ladder=0.6`) at taps 1, 8 and 15 and vcm 0.57, 0.6 and 0.63 V at every corner, 40 seeded mismatch samples at tap 8 at tt and ss_cold (resistor mismatch included), and benches/comparator_power.sp at tt and ff_hot. Candidates that need no bias run the power bench with `bias=0`, so their figure is the current from vdd alone. The area is the sum of the device footprints times 1.61, the ratio of the present cell's bounding box to its own footprints. benches/comparator_load.sp gives the mean currents into the cell from refp and vip and the charge of the sampling edge at threshold 1 and tt.
 
-| candidate | decision after full scale, of 36 (slowest) | decision after the loop step, of 36 (slowest) | trip point with the taps held, largest error (shift over vcm) | offset sigma, 40 samples from seed 1, tap 8, tt and ss_cold | supply current, tt and ff_hot | estimated area | run |
+| candidate | decision after full scale, of 36 (slowest) | decision after the loop step, of 36 (slowest) | trip point with the taps held, largest error (shift over vcm) | offset sigma, 40 samples from seed 1, tap 8, tt and ss_cold | supply current, tt and ff_hot | estimated area | load at threshold 1, tt: mean current into the cell from refp and from vip, charge from each within 0.3 ns of the edge |
 |---|---|---|---|---|---|---|---|
-| present | 0 (tt lost, ss_cold lost, ff_hot lost) | 0 (tt lost, ss_cold lost, ff_hot lost) | 7.75 mV (15.00 mV), 15 of 27 within 3 mV | 5.8 mV, 6.2 mV | 94 uA, 119 uA | 732 um2 | `nunquant study present` |
-| averaging_double_tail (comparator_averaging) | 36 (tt 0.51 ns, ss_cold 0.66 ns, ff_hot 0.44 ns) | 36 (tt 0.50 ns, ss_cold 0.64 ns, ff_hot 0.43 ns) | 0.25 mV (0.50 mV), 27 of 27 within 3 mV | 6.0 mV, 5.4 mV | 121 uA, 152 uA | 388 um2 | `nunquant study averaging_double_tail` |
-| averaging_double_tail_small | 36 (tt 0.58 ns, ss_cold 0.76 ns, ff_hot 0.49 ns) | 36 (tt 0.58 ns, ss_cold 0.76 ns, ff_hot 0.49 ns) | 0.25 mV (0.50 mV), 27 of 27 within 3 mV | 6.9 mV, 6.1 mV | 95 uA, 119 uA | 359 um2 | `nunquant study averaging_double_tail_small` |
-| averaging_strongarm | 24 (tt 0.67 ns, ss_cold lost, ff_hot 0.53 ns) | 24 (tt 0.67 ns, ss_cold lost, ff_hot 0.53 ns) | 0.25 mV (0.50 mV), 27 of 27 within 3 mV | 6.1 mV, 5.4 mV | 82 uA, 102 uA | 366 um2 | `nunquant study averaging_strongarm` |
-| complementary | 21 (tt lost, ss_cold lost, ff_hot lost) | 18 (tt lost, ss_cold lost, ff_hot lost) | 1.75 mV (3.00 mV), 27 of 27 within 3 mV | 6.2 mV, 5.3 mV (cell of the middle taps) | 72 uA, 86 uA (cell of the middle taps) | 474 um2 | `nunquant study complementary` |
+| present | 0 (tt lost, ss_cold lost, ff_hot lost) | 0 (tt lost, ss_cold lost, ff_hot lost) | 7.75 mV (15.00 mV), 15 of 27 within 3 mV | 5.8 mV, 6.2 mV | 94 uA, 119 uA | 732 um2 | 0.0 uA, 0.0 uA, 3.4 fC, 3.5 fC |
+| averaging_double_tail | 36 (tt 0.51 ns, ss_cold 0.66 ns, ff_hot 0.44 ns) | 36 (tt 0.50 ns, ss_cold 0.64 ns, ff_hot 0.43 ns) | 0.25 mV (0.50 mV), 27 of 27 within 3 mV | 6.0 mV, 5.4 mV | 121 uA, 152 uA | 388 um2 | -23.1 uA, -23.1 uA, 3.5 fC, 3.5 fC |
+| averaging_double_tail_small | 36 (tt 0.58 ns, ss_cold 0.76 ns, ff_hot 0.49 ns) | 36 (tt 0.58 ns, ss_cold 0.76 ns, ff_hot 0.49 ns) | 0.25 mV (0.50 mV), 27 of 27 within 3 mV | 6.9 mV, 6.1 mV | 95 uA, 119 uA | 359 um2 | -23.1 uA, -23.1 uA, 3.2 fC, 3.3 fC |
+| averaging_strongarm | 24 (tt 0.67 ns, ss_cold lost, ff_hot 0.53 ns) | 24 (tt 0.67 ns, ss_cold lost, ff_hot 0.53 ns) | 0.25 mV (0.50 mV), 27 of 27 within 3 mV | 6.1 mV, 5.4 mV | 82 uA, 102 uA | 366 um2 | -23.1 uA, -23.1 uA, 6.1 fC, 6.1 fC |
+| complementary | 21 (tt lost, ss_cold lost, ff_hot lost) | 18 (tt lost, ss_cold lost, ff_hot lost) | 1.75 mV (3.00 mV), 27 of 27 within 3 mV | 6.2 mV, 5.3 mV | 72 uA, 86 uA | 474 um2 | 0.0 uA, 0.0 uA, -0.4 fC, -0.7 fC |
 
-A lost corner has at least one case without a decision. The areas include the bias diode that the shared benches need on ibias, about 25 um2, which the averaging cells do not use.
+The table is the output of `nunquant study` (all candidates, 40 samples from seed 1 at tap 8). A lost corner has at least one case without a decision. At tap 8 the complementary candidate runs its cell of the middle taps. The areas include the bias diode that the shared benches need on ibias, about 25 um2, which the averaging cells do not use. The load column shows the resistive path of the averaging network, which at threshold 1 returns 23.1 uA into refp and into vip (it comes from refn and vin), and the charge that the sampling edge moves, which is largest for the StrongARM's wide input devices.
+
+| candidate | least headroom margin of a static current source | command |
+|---|---|---|
+| present | -2.2 mV at ss_cold (tap 1, vcm 0.57 V) | `nunquant headroom` |
+| averaging_double_tail, averaging_double_tail_small, averaging_strongarm | no static current source | |
+| complementary | 125 mV at ss_cold, 214 mV at tt, 140 mV at ff_hot (taps 1 and 15, vcm 0.57 V to 0.63 V) | `nunquant sim tests/cases/comparator_complementary_op.sp --netlist tests/cases/comparator_complementary.spice --param tap=1 --param vcm=0.57,0.6,0.63` |
 
 The averaging network makes every comparator compare at one level. Resistors of equal value from vip and refn to node a, and from vin and refp to node b, give a = (vip + refn) / 2 and b = (vin + refp) / 2, so a - b = ((vip - vin) - (refp - refn)) / 2 and the common mode of a and b is (vcm + 0.6 V) / 2, 0.585 V to 0.615 V, whatever the tap. One pair then decides, and its threshold does not depend on the gm of anything. The common mode of the input reaches both gates alike, so the trip point with the taps held stays within the bench's resolution at every tap, vcm and corner. The price is the halved signal, which doubles the pair's offset at the input, a load on the taps and on the loop-filter output, and the settling of a and b through the resistors after a step.
 
@@ -225,7 +231,7 @@ While clk is low, pa and pb hold fa and fb at vdd, the tail switch t1 is off and
 |---|---|---|
 | network resistors | 7.62 kOhm, four segments of 1 um x 7.1 um | a and b settle after a full-scale step within the low phase, and four segments give the ratio half of one resistor's mismatch |
 | m1, m2 | 16 um / 0.5 um, 4 fingers | offset of the pair, 2 x 3.9 mV um / sqrt(8 um2) = 2.8 mV at the input for each device |
-| t1 | 1.5 um / 0.13 um | small enough that the pair does not enter strong inversion, large enough for the decision at ss_cold |
+| t1 | 1.5 um / 0.13 um | small enough to keep the first stage's gain, large enough for the decision at ss_cold |
 | da, db | 3 um / 0.2 um | second-stage offset, divided by the first stage's gain |
 | lp1, lp2 | 4 um / 0.2 um | regeneration; at 0.13 um the kit's length mismatch would dominate the offset |
 | t2 | 4 um / 0.13 um | regeneration speed against the current that flows while fa still holds op low |
@@ -243,15 +249,15 @@ The schematic is build/netlist/comparator_averaging.spice after `make netlists`.
 | trip point with the taps held, largest error over taps 1, 8 and 15 and vcm 0.57, 0.6 and 0.63 V (threshold_hold) | 0.25 mV | 0.25 mV | 0.25 mV | the same |
 | offset sigma, 40 samples, tap 8 | 6.0 mV | 5.4 mV | | the same |
 | offset sigma, 40 samples of sign-off's seeds, taps 1, 8 and 15 | 7.2 mV, 7.1 mV, 7.3 mV | | | `signoff sim signoff/backend.toml averaging_offset --corner tt --schematic --samples 40 --at tap=K` |
-| supply current at 500 MHz, tap 8 | 121 uA | | 152 uA | the same |
+| supply current at 500 MHz, tap 8 | 121 uA | | 152 uA | `nunquant study averaging_double_tail` |
 | estimated area | 363 um2 | | | the same, less the bench's bias diode |
 | decision, 5 mV after a cycle 5 mV on the other side, taps 1, 8 and 15 | 0.49 ns | 0.63 ns | 0.43 ns | `nunquant sim benches/comparator_averaging_hold.sp --netlist build/netlist/comparator_averaging.spice --param tap=1,8,15` |
 | input hold time after the edge, full-scale reversal | 160 ps | 184 ps | 148 ps | the same |
 | decision, 2 mV after a cycle 2 mV on the other side, tap 8 | | 0.70 ns | | the same with `--corner ss_cold --param overdrive=0.002 --param before=-0.002` |
-| mean current out of refp and into vip at threshold 1 | 23.1 uA | 21.2 uA | 25.2 uA | `nunquant sim benches/comparator_averaging_load.sp --netlist build/netlist/comparator_averaging.spice --param tap=1,8,15` |
+| mean current out of the cell into refp and into vip at threshold 1 | 23.1 uA | 21.2 uA | 25.2 uA | `nunquant sim benches/comparator_averaging_load.sp --netlist build/netlist/comparator_averaging.spice --param tap=1,8,15` |
 | charge from refp and from vip within 0.3 ns of the sampling edge | 3.5 fC | 2.3 fC | 4.9 fC | the same |
 
-Among the corners outside CI (design/crossings.toml), all 84 decisions after a full-scale step and all 84 after the loop's step are reached, the slowest in 0.73 ns and 0.68 ns at ss_hot, and the trip point with the taps held stays within 0.25 mV in all 63 cases (`nunquant sim DECK --netlist build/netlist/comparator_averaging.spice --corners-file design/crossings.toml` with the decision, loop-step and offset decks of the cell and the parameters of their rows). The trip point lies within the offset bench's resolution of 0.5 mV, so the largest error is given as 0.25 mV, the half step. The sign-off rows give the same figures on the schematic with the same decks (Sign-off).
+Among the corners outside CI (design/crossings.toml), all 84 decisions after a full-scale step and all 84 after the loop's step are reached, the slowest in 0.73 ns and 0.68 ns at ss_hot, and the trip point with the taps held stays within 0.25 mV in all 63 cases (`nunquant sim DECK --netlist build/netlist/comparator_averaging.spice --corners-file design/crossings.toml` with the decision, loop-step and offset decks of the cell and the parameters of their rows). The trip point lies within the offset bench's resolution of 0.5 mV, so the largest error is given as 0.25 mV, the half step. `signoff run` holds the rows to the schematic with the same decks (Sign-off).
 
 ### What changes at the ports
 
@@ -268,4 +274,4 @@ Among the corners outside CI (design/crossings.toml), all 84 decisions after a f
 
   Without correction the ladder needs about 0.5 mA to keep the threshold error at 0.2 LSB of the 0.25 LSB threshold_error row. The static part can instead be taken out by pre-distorting the ladder's segments, because it depends neither on the input nor on the common mode, and a ladder of rppd scales with the network's resistors at every resistor corner. The ladder current counts in supply_current. The ladder is not built yet.
 - **Clock and bias.** The cell needs only clk, makes its own inverted clock and draws no bias current.
-- **Current and area.** Fifteen cells draw 1.82 mA at tt and 2.28 mA at ff_hot, against 1.5 mA for the fifteen shares, and take about 5400 um2 of the 7500 um2 that the shares allow. With a ladder of 0.5 mA that leaves about 0.22 mA at ff_hot for the S/H, the clock buffer and the bias of the 3.0 mA supply_current row, so the ladder must be pre-distorted and run on less.
+- **Current and area.** Fifteen cells draw 1.82 mA at tt and 2.28 mA at ff_hot, against 1.5 mA for the fifteen shares, and take about 5500 um2 of the 7500 um2 that the shares allow. With a ladder of 0.5 mA that leaves about 0.22 mA at ff_hot for the S/H, the clock buffer and the bias of the 3.0 mA supply_current row, so the ladder must be pre-distorted and run on less.
