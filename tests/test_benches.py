@@ -5,13 +5,13 @@ import pytest
 from nunquant import benches
 
 
-def test_committed_decks_of_the_averaging_cell_are_those_written_from_the_comparator_decks(tmp_path):
-    for deck in Path("benches").glob("comparator_*.sp"):
-        (tmp_path / deck.name).write_text(deck.read_text())
-    written = benches.write("comparator_averaging", tmp_path)
-    assert len(written) == 6
-    for path in written:
-        assert path.read_text() == (Path("benches") / path.name).read_text().replace("benches/", f"{tmp_path}/", 1)
+def test_committed_decks_of_the_averaging_cell_are_those_written_from_the_comparator_decks():
+    instance, decks = benches.CELLS["comparator_averaging"]
+    assert len(decks) == 6
+    for deck in decks:
+        source = f"benches/comparator_{deck}.sp"
+        written = benches.derive(Path(source).read_text(), source, instance)
+        assert written == Path(f"benches/comparator_averaging_{deck}.sp").read_text()
 
 
 def test_the_derived_deck_instantiates_the_cell_and_drops_the_bias_source():
