@@ -2,15 +2,21 @@ export PDK := ihp-sg13g2
 PYTHON := .venv/bin/python
 CELLS := comparator comparator_averaging
 
-.PHONY: all venv loop schematics netlists layouts signoff test pending study clean
+.PHONY: all venv loop budget schematics netlists layouts signoff test pending study clean
 
-all: loop netlists layouts signoff
+all: loop netlists budget layouts signoff
 
 # coefficients and the behavioural study, from the table cut out of the paper
 loop: venv design/loop.toml
 
 design/loop.toml doc/loop.md &: tests/fixtures/coefficient_table.toml src/nunquant/loop.py src/nunquant/modulator.py src/nunquant/loop_step.py src/nunquant/templates/loop.md.j2
 	$(PYTHON) -m nunquant loop
+
+# delay, SQNR and noise budgets; runs the comparator's hold and noise decks
+budget: venv netlists design/budget.toml
+
+design/budget.toml doc/budget.md &: design/loop.toml signoff/backend.limits.toml signoff/backend.toml build/netlist/comparator_averaging.spice benches/comparator_averaging_hold.sp benches/comparator_averaging_noise.sp benches/comparator_averaging_trnoise.sp src/nunquant/budget.py src/nunquant/injection.py src/nunquant/noise.py src/nunquant/modulator.py src/nunquant/templates/budget.md.j2
+	$(PYTHON) -m nunquant budget
 
 venv: .venv/.done
 

@@ -1,11 +1,12 @@
-* comparator decision after the loop's step: 5 mV past threshold k at the sampling edge, input 245 mV on the far side of it until the falling edge before it (written by nunquant benches from benches/comparator_loop_step.sp)
+* comparator decision after the loop's step: 5 mV past threshold k at the sampling edge, input 245 mV on the far side of it until the DAC steps, the largest DAC delay after the falling edge before it (written by nunquant benches from benches/comparator_loop_step.sp)
 .param tap=8
 .param vcm=0.6
 .param dir=1
 .param overdrive=0.005
 .param distance=0.245
-* start of the 50 ps step, the falling edge 1.0 ns before the sampling edge
-.param step=1.5n
+* start of the 50 ps step, the budget's largest DAC delay of 0.1 ns after the falling edge,
+* 0.9 ns before the sampling edge
+.param step=1.6n
 .param shift={(tap-8)*0.025}
 .param before={2*shift-dir*distance}
 .param after={2*shift+dir*overdrive}

@@ -34,8 +34,8 @@ The nine findings below were raised against the plan before any design work. The
      - serious
      - The StrongARM resets at the falling edge, so a decision slower than the 1.0 ns high phase is lost although it fits the 2.0 ns clock_to_code row.
      - Decision and SR set at 5 mV overdrive within 0.8 ns at ss_cold; an output that does not change within the high phase is a failed measure.
-     - The own row decision_time (benches/comparator_decision.sp, extracted, every corner); benches/comparator_hold.sp and tests/test_comparator_timing.py for 5 mV after a 5 mV cycle; clock_to_code and the sizing test of a 1.5 ns latch when the quantizer and the sizing step are built.
-     - Open, listed. After a 5 mV cycle the decision takes 0.64 ns at ss_cold (extracted); after a full-scale step no decision is reached at any corner (C-1).
+     - The own row decision_time (benches/comparator_decision.sp, extracted, every corner); benches/comparator_hold.sp and tests/test_comparator_timing.py for 5 mV after a 5 mV cycle; the budget's delay table (budget document, Delay), whose test fails a decision line longer than the high phase and a path 1 ps over its budget; clock_to_code and the sizing test of a 1.5 ns latch when the quantizer and the sizing step are built.
+     - Open, listed. After a 5 mV cycle the decision takes 0.64 ns at ss_cold (extracted); after a full-scale step no decision is reached at any corner (C-1). The budget step now holds the 0.8 ns line and the capture at the next rising edge, and it adds the DAC delay of 0.1 ns to the loop delay (1.55 cycles).
    * - DR4
      - serious
      - Impulse-response matching gives k2 and k4 of the ELD 0 row 5.2 % and 3.3 % away from the published table, and the published row put back into the loop gives b4 = 0.234 against 0.248.
@@ -70,8 +70,8 @@ The nine findings below were raised against the plan before any design work. The
      - minor
      - An offset sigma of 8 mV costs 1.16 dB and a 12.5 mV systematic error 2.43 dB, so 0.5 dB for noise alone was no budget.
      - One total SQNR loss split between threshold error, offset, noise and S/H error.
-     - The budget test in which the shares add up to the total.
-     - Waiting for the budget step.
+     - The budget test in which the shares add up to the total (tests/test_budget.py); the behavioural model with each share injected (budget document, SQNR).
+     - Built. The sqnr_loss row's 3 dB is split into shares that add up to 207.3 mV^2 at the quantizer input. The simulation shows that a static offset pattern also puts harmonics of the signal in band, so 8 mV of offset sigma costs about 2.1 dB on average over 100 draws rather than the 1.16 dB of the white figure. The systematic threshold error is left 8.1 mV rms over the 15 thresholds, well inside the threshold_error row, and the quantizer bench must print that rms (listed).
 
 Second review of the plan
 -------------------------
@@ -90,18 +90,18 @@ The four cases below came from a reading of the plan and the specification. Each
    * - R2-1
      - The a path moves the quantizer input right after the rising edge while the comparators decide. A comparator clocked late behind the quantizer's clock buffer can see its input reverse before it has decided.
      - The comparator's input hold time is measured, and the S/H output's minimum delay after the rising edge must exceed the quantizer's clock-buffer delay plus that hold time. The clock_to_code bench reverses the input by full scale at the S/H's minimum delay after the edge.
-     - benches/comparator_hold.sp (schematic: under 4 ps at tt, ss_cold and ff_hot, taps 1, 8 and 15); the quantizer and S/H parts are not built.
-     - Comparator part measured; quantizer and S/H not built yet, listed.
+     - benches/comparator_hold.sp (schematic: under 4 ps at tt, ss_cold and ff_hot, taps 1, 8 and 15); benches/comparator_averaging_hold.sp in the budget step, which sets the least S/H delay (budget document, Delay of the S/H output); the quantizer and S/H parts are not built.
+     - Comparator part measured, and the budget line built. comparator_averaging holds its input for up to 0.184 ns (ss_cold), so with 0.1 ns of clock buffer the S/H output may not move by half an LSB within 0.284 ns of the rising edge. Quantizer and S/H not built yet, listed.
    * - R2-2
      - sh_settling compares the S/H output with what the same circuit holds after a long track, so a stuck or clipped output passes it.
      - sh_step also fits the long-track outputs at five levels from -FS to +FS to a line, within 25 mV and with a gain in a budgeted range, at every corner and at vcm 0.57, 0.6 and 0.63 V, and fails otherwise.
-     - Not built.
-     - Not built yet, listed.
+     - The budget's gain range (budget document, Sample-and-hold): 0.90 to 1.008 times the gain the a path is set for, which is the S/H's highest over corners and vcm. The row is not built.
+     - Range budgeted, S/H not built yet, listed.
    * - R2-3
      - The DAC steps the summing node after the falling edge, by the register's clock-to-Q and the switch delay, so stage 1 has less than 1.0 ns. A stage 1 that settles 800 mV to 25 mV in 1.0 ns has a time constant of 0.29 ns and leaves about 50 mV after 0.8 ns (hand calculation: 800 mV x exp(-0.8 / 0.289) = 50 mV).
      - The budget step sets a maximum DAC delay, stage 1 is sized for the time that is left, sh_step has a case stepped that long after the falling edge, and the a path must finish by the falling edge.
-     - Not built.
-     - Not built yet, listed.
+     - The budget step's S/H path (budget document, Delay): a DAC delay of at most 0.1 ns, which leaves stage 1 0.9 ns of the low phase; the sh_step case after that delay is not built.
+     - Budget built, S/H not built yet, listed. The DAC delay was first set to 0.2 ns. At ss_hot (a corner outside CI) comparator_averaging then took 0.86 ns to decide after a full-scale step 0.8 ns before the sampling edge, so the delay was cut to 0.1 ns, which gives 0.78 ns. The decision benches now step the input 0.9 ns before the sampling edge.
    * - R2-4
      - At OSR 25 a 256-cycle record has five bins in the signal band (256 / 50), too few to judge a 3 dB SQNR difference, and the stretch row runs one amplitude.
      - sqnr_loss is taken from at least 4096 settled cycles at each loop's peak amplitude, run outside CI before a release. The 256-cycle run in CI is a stability check only and cannot pass the row.

@@ -157,11 +157,13 @@ def _input_share(transition, gains, total):
     return share
 
 
-def simulate(coefficients, ntf, amplitude, frequency, count, quantizer=Quantizer(), order="w1 first", warmup=0):
+def simulate(coefficients, ntf, amplitude, frequency, count, quantizer=Quantizer(), order="w1 first", warmup=0,
+             hold=None):
     """Codes v and quantizer inputs y of count + warmup cycles for a sine of the given amplitude (V) and frequency.
 
     Frequency is in cycles per clock. The DAC value of code v[n] is held from n + tau_d to n + 1 + tau_d, the
-    direct path k0 samples the DAC just before each sampling edge and the fast loop subtracts a y[n - 1].
+    direct path k0 samples the DAC just before each sampling edge and the fast loop subtracts a y[n - 1]. A hold
+    callable (y, previous held value) -> held value replaces the ideal sample-and-hold, which holds y exactly.
     """
     if count <= 0 or warmup < 0:
         raise ModulatorError(f"sample count {count} and warm-up {warmup} must be positive")
@@ -197,7 +199,7 @@ def simulate(coefficients, ntf, amplitude, frequency, count, quantizer=Quantizer
             return Record(np.array(codes[warmup:n]), np.array(inputs[warmup:n]), n)
         codes[n] = level(y)
         inputs[n] = y
-        previous_y = y
+        previous_y = y if hold is None else hold(y, previous_y)
         after = codes[n - delay] if n - delay >= 0 else 0.0
         x1, x2, x3, x4 = (p11 * x1 + p12 * x2 + p13 * x3 + p14 * x4 + e1 * before + l1 * after,
                           p21 * x1 + p22 * x2 + p23 * x3 + p24 * x4 + e2 * before + l2 * after,

@@ -111,7 +111,7 @@ The hold time is short because the preamplifier's own delay keeps the latch inpu
 
 benches/comparator_setup.sp measures the result as a setup time. It moves the step of the decision case by bisection between 0.6 ns after the previous sampling edge and 75 ps before the next, and prints setup_ns, the time from the start of the latest step that is still decided to the sampling edge, with 7 ps of resolution. The extracted cell needs 1.15 ns to 1.63 ns after a 10 mV step and more than 1.9 ns after 50 mV at most corners (Datasheet). The test of the bench runs the decision bench once at the latest passing step, where it decides, and once 20 ps later, where it does not.
 
-The own row decision_time holds this case. benches/comparator_decision.sp lets the input stand at vip - vin = -0.4 V (or +0.4 V) until the falling edge 1.0 ns before the sampling edge, steps it with a 50 ps ramp to 5 mV above (or below) threshold k with the ladder taps held at 0.6 V +- (k - 8) x 25 mV, and prints decision_ns from clk to q at half supply only when the decision before the step and the one after it are both right. It runs on the extracted cell at every corner, taps 1, 8 and 15, vcm 0.57 and 0.63 V and both directions. The present cell gives no figure in any of the 36 runs, and the row stays on the pending list.
+The own row decision_time holds this case. benches/comparator_decision.sp lets the input stand at vip - vin = -0.4 V (or +0.4 V) until 0.9 ns before the sampling edge, when the DAC steps (the falling edge plus the budget's largest DAC delay of 0.1 ns), steps it with a 50 ps ramp to 5 mV above (or below) threshold k with the ladder taps held at 0.6 V +- (k - 8) x 25 mV, and prints decision_ns from clk to q at half supply only when the decision before the step and the one after it are both right. It runs on the extracted cell at every corner, taps 1, 8 and 15, vcm 0.57 and 0.63 V and both directions. The present cell gives no figure in any of the 36 runs, and the row stays on the pending list.
 
 ## Redesign study
 
@@ -195,7 +195,7 @@ The long op and on wires through the pair rows cost 19 fF each and bring the pre
 
 `make` runs `signoff run signoff/backend.toml`, which checks DRC and LVS of build/gds/comparator.gds against the xschem netlist, extracts it and runs two benches on the extracted netlist. The comparator_offset bench runs at taps 1, 8 and 15 with 40 mismatch samples each at tt for offset_sigma, and without mismatch at every corner for offset_systematic. The comparator_decision bench runs the own row decision_time at every corner.
 
-comparator_averaging has no layout yet, so `signoff run` holds its rows to its schematic (the items ROW/schematic) and lists each row as pending until the layout exists. Its decks are written by `nunquant benches` from the comparator's own decks, with the instance line of the new cell and without the bias source, and a test holds the committed copies equal to what it writes. decision_after_loop_step runs benches/comparator_averaging_loop_step.sp at taps 1, 8 and 15, vcm 0.57 and 0.63 V and both directions. threshold_hold runs the offset bench with the ladder held (`ladder = 0.6`) at taps 1, 8 and 15 and vcm 0.57, 0.6 and 0.63 V, within 3 mV. averaging_decision_time and averaging_offset_sigma hold the new cell to decision_time and offset_sigma, with 40 mismatch samples at each of taps 1, 8 and 15 that draw resistor mismatch too.
+comparator_averaging has no layout yet, so `signoff run` holds its rows to its schematic (the items ROW/schematic) and lists each row as pending until the layout exists. Its decks are written by `nunquant benches` from the comparator's own decks, with the instance line of the new cell and without the bias source, and a test holds the committed copies equal to what it writes. decision_after_loop_step runs benches/comparator_averaging_loop_step.sp at taps 1, 8 and 15, vcm 0.57 and 0.63 V and both directions. threshold_hold runs the offset bench with the ladder held (`ladder = 0.6`) at taps 1, 8 and 15 and vcm 0.57, 0.6 and 0.63 V, within 3 mV. averaging_decision_time and averaging_offset_sigma hold the new cell to decision_time and offset_sigma, with 40 mismatch samples at each of taps 1, 8 and 15 that draw resistor mismatch too. averaging_noise runs benches/comparator_averaging_noise.sp at every corner and holds the input-referred noise to the budget's share of 3.0 mV (budget document, Comparator noise). It is written for this cell alone, since the static case depends on its clocked first stage.
 
 ## Offset bench
 
@@ -256,8 +256,11 @@ The schematic is build/netlist/comparator_averaging.spice after `make netlists`.
 | decision, 2 mV after a cycle 2 mV on the other side, tap 8 | | 0.70 ns | | the same with `--corner ss_cold --param overdrive=0.002 --param before=-0.002` |
 | mean current out of the cell into refp and into vip at threshold 1 | 23.1 uA | 21.2 uA | 25.2 uA | `nunquant sim benches/comparator_averaging_load.sp --netlist build/netlist/comparator_averaging.spice --param tap=1,8,15` |
 | charge from refp and from vip within 0.3 ns of the sampling edge | 3.5 fC | 2.3 fC | 4.9 fC | the same |
+| input-referred noise (the own row averaging_noise, budget document) | 2.03 mV | 2.76 mV | 2.43 mV | `signoff sim signoff/backend.toml averaging_noise --schematic` |
 
-Among the corners outside CI (design/crossings.toml), all 84 decisions after a full-scale step and all 84 after the loop's step are reached, the slowest in 0.73 ns and 0.68 ns at ss_hot, and the trip point with the taps held stays within 0.25 mV in all 63 cases (`nunquant sim DECK --netlist build/netlist/comparator_averaging.spice --corners-file design/crossings.toml` with the decision, loop-step and offset decks of the cell and the parameters of their rows). The trip point lies within the offset bench's resolution of 0.5 mV, so the largest error is given as 0.25 mV, the half step. `signoff run` holds the rows to the schematic with the same decks (Sign-off).
+The study ran the decision and loop-step benches with the step on the falling edge, 1.0 ns before the sampling edge. The budget step has since moved it to 0.9 ns before, where the DAC steps (budget document, Delay). With the decks at that step, the slowest of the 12 decisions after a full-scale step take 0.51 ns, 0.66 ns and 0.44 ns and those after the loop's step 0.50 ns, 0.64 ns and 0.43 ns (tt, ss_cold, ff_hot), all 36 of each decided (`nunquant sim benches/comparator_averaging_decision.sp --netlist build/netlist/comparator_averaging.spice --param tap=1,8,15 --param vcm=0.57,0.63 --param dir=1,-1`, and the same with the loop-step deck).
+
+Among the corners outside CI (design/crossings.toml), all 84 decisions after a full-scale step and all 84 after the loop's step are reached, the slowest in 0.78 ns and 0.69 ns at ss_hot with the step 0.9 ns before the sampling edge (0.73 ns and 0.68 ns with it on the falling edge). A step 0.8 ns before the edge, as a DAC delay of 0.2 ns would put it, took 0.86 ns at ss_hot (taps 1 and 15, vcm 0.63 V, from the far end of the full scale), which is why the budget allows the DAC only 0.1 ns. The trip point with the taps held stays within 0.25 mV in all 63 cases. These runs are `nunquant sim DECK --netlist build/netlist/comparator_averaging.spice --corners-file design/crossings.toml` with the decision, loop-step and offset decks of the cell and the parameters of their rows (and `--param step=1.7n` for the 0.8 ns case). The trip point lies within the offset bench's resolution of 0.5 mV, so the largest error is given as 0.25 mV, the half step. `signoff run` holds the rows to the schematic with the same decks (Sign-off).
 
 ### What changes at the ports
 
