@@ -116,6 +116,15 @@ def copy_inputs(tmp_path):
     return tmp_path
 
 
+def refused_without_writing(root, capsys):
+    code = budget.main(["--loop", str(root / "design/loop.toml"), "--limits", str(root / "signoff/backend.limits.toml"),
+                        "--config", str(root / "signoff/backend.toml"), "--budget", str(root / "budget.toml"),
+                        "--doc", str(root / "budget.md")])
+    assert code == 2
+    assert "nothing written" in capsys.readouterr().err
+    assert not (root / "budget.toml").exists() and not (root / "budget.md").exists()
+
+
 @pytest.mark.parametrize("text, message", [
     (None, "no coefficient file"),
     ("[[coefficients]\n", "not a readable TOML coefficient file"),
@@ -128,12 +137,7 @@ def test_a_missing_or_garbled_coefficient_file_fails_and_writes_nothing(tmp_path
         (root / "design/loop.toml").unlink()
     else:
         (root / "design/loop.toml").write_text(text)
-    code = budget.main(["--loop", str(root / "design/loop.toml"), "--limits", str(root / "signoff/backend.limits.toml"),
-                        "--config", str(root / "signoff/backend.toml"), "--budget", str(root / "budget.toml"),
-                        "--doc", str(root / "budget.md")])
-    assert code == 2
-    assert "nothing written" in capsys.readouterr().err
-    assert not (root / "budget.toml").exists() and not (root / "budget.md").exists()
+    refused_without_writing(root, capsys)
     with pytest.raises(budget.BudgetError, match=message):
         budget.read_coefficients(root / "design/loop.toml")
 
@@ -152,12 +156,7 @@ def test_a_missing_or_garbled_limits_file_fails_and_writes_nothing(tmp_path, edi
         limits.unlink()
     else:
         limits.write_text(text)
-    code = budget.main(["--loop", str(root / "design/loop.toml"), "--limits", str(limits),
-                        "--config", str(root / "signoff/backend.toml"), "--budget", str(root / "budget.toml"),
-                        "--doc", str(root / "budget.md")])
-    assert code == 2
-    assert "nothing written" in capsys.readouterr().err
-    assert not (root / "budget.toml").exists() and not (root / "budget.md").exists()
+    refused_without_writing(root, capsys)
     with pytest.raises(budget.BudgetError, match=message):
         budget.read_rows(limits, root / "signoff/backend.toml")
 

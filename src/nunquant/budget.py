@@ -8,9 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
-from nunquant import injection, loop, loop_step, modulator, noise, spice
+from nunquant import injection, loop, loop_step, modulator, noise, report, spice
 
 COMMAND = "nunquant budget"
 LOOP_FILE = Path("design/loop.toml")
@@ -639,18 +637,10 @@ def text_report(result):
 
 
 def doc_report(result):
-    environment = jinja2.Environment(loader=jinja2.PackageLoader("nunquant", "templates"),
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True,
-                                     undefined=jinja2.StrictUndefined)
-    environment.globals["zip"] = zip
-    environment.filters["ns"] = _ns
-    environment.filters["mv2"] = _mv2
-    environment.filters["db"] = _db
-    environment.filters["loss"] = lambda power: _db(injection.hand_loss_db(power))
+    filters = {"ns": _ns, "mv2": _mv2, "db": _db, "loss": lambda power: _db(injection.hand_loss_db(power))}
     unexpected = [row for row in result["comparisons"] if not row.as_expected]
-    return environment.get_template("budget.md.j2").render(command=COMMAND, draws=OFFSET_DRAWS,
-                                                           noise_share_mv=NOISE_SHARE_V * 1e3, unexpected=unexpected,
-                                                           **result)
+    return report.render("budget.md.j2", filters, command=COMMAND, draws=OFFSET_DRAWS,
+                         noise_share_mv=NOISE_SHARE_V * 1e3, unexpected=unexpected, **result)
 
 
 def read_budget(path=BUDGET_FILE):

@@ -96,14 +96,10 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=4)
     args = parser.parse_args(argv)
     try:
-        corners = spice.corners()
-        names = args.corner or list(corners)
-        unknown = [name for name in names if name not in corners]
-        if unknown:
-            raise HeadroomError(f"unknown corner {', '.join(unknown)}; corners: {', '.join(corners)}")
+        corners = spice.select(args.corner)
         if args.workers < 1:
             raise HeadroomError("--workers must be at least 1")
-        runs = simulate(args.netlist, [corners[name] for name in names], args.work, args.workers)
+        runs = simulate(args.netlist, list(corners.values()), args.work, args.workers)
         rows, least = margins(runs)
     except (HeadroomError, spice.SimulationError) as error:
         print(f"nunquant headroom: {error}", file=sys.stderr)

@@ -5,9 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
-from nunquant import loop, modulator
+from nunquant import loop, modulator, report
 
 COEFFICIENTS_FILE = Path("design/loop.toml")
 DOC_FILE = Path("doc/loop.md")
@@ -212,15 +210,9 @@ def toml_report(result):
 
 
 def doc_report(result):
-    environment = jinja2.Environment(loader=jinja2.PackageLoader("nunquant", "templates"),
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True,
-                                     undefined=jinja2.StrictUndefined)
-    environment.filters["f"] = _f
-    environment.filters["mv"] = _mv
-    environment.filters["place"] = place
-    environment.filters["power"] = loop.power_of_ten
-    return environment.get_template("loop.md.j2").render(command=COMMAND, bar=loop.BAR_PERCENT,
-                                                         decimals=loop.WRITTEN_DECIMALS, **result)
+    filters = {"f": _f, "mv": _mv, "place": place, "power": loop.power_of_ten}
+    return report.render("loop.md.j2", filters, command=COMMAND, bar=loop.BAR_PERCENT, decimals=loop.WRITTEN_DECIMALS,
+                         **result)
 
 
 def main(argv=None):

@@ -151,14 +151,10 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=4)
     args = parser.parse_args(argv)
     try:
-        corners = spice.corners()
-        names = args.corner or list(corners)
-        unknown = [name for name in names if name not in corners]
-        if unknown:
-            raise NoiseError(f"unknown corner {', '.join(unknown)}; corners: {', '.join(corners)}")
+        corners = spice.select(args.corner)
         if args.workers < 1:
             raise NoiseError("--workers must be at least 1")
-        cases = list(product(names, args.tap or [8]))
+        cases = list(product(corners, args.tap or [8]))
 
         def run(case):
             name, tap = case

@@ -46,6 +46,16 @@ def corners(limits=LIMITS):
     return found
 
 
+def select(names=None, limits=LIMITS):
+    """The corners of the given names, in that order, or every corner of the limits file."""
+    found = corners(limits)
+    names = list(names or found)
+    unknown = [name for name in names if name not in found]
+    if unknown:
+        raise SimulationError(f"unknown corner {', '.join(unknown)}; corners: {', '.join(found)}")
+    return {name: found[name] for name in names}
+
+
 def model_dir():
     root = os.environ.get("PDK_ROOT")
     if not root:
