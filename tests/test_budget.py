@@ -97,7 +97,7 @@ def test_the_largest_step_is_picked_in_either_order():
 
 def test_the_recovery_window_and_the_rows_steps():
     # the decision row steps from -0.4 V to 5 mV past threshold 15 at 0.35 V, or the mirror of it
-    built = budget.BuiltLoop(budget.read_coefficients()[0], (), 0.0, 0.5, 0.86, 93.0)
+    built = budget.BuiltLoop(budget.read_coefficients(), (), 0.0, 0.5, 0.86, 93.0)
     ntf, _ = budget.loop.read_table()
     recovery = budget.recovery(built, ntf)
     assert recovery.decision_row_step_v == pytest.approx(0.755)
@@ -164,7 +164,7 @@ def test_a_missing_or_garbled_limits_file_fails_and_writes_nothing(tmp_path, edi
 # SQNR split
 
 NTF, _ = budget.loop.read_table()
-A = budget.read_coefficients()[0].a
+A = budget.read_coefficients().a
 OFFSETS = budget.OffsetCost(0.008, 130e-6, 106e-6, 223e-6, 58e-6)
 
 
@@ -257,7 +257,7 @@ def test_the_committed_budget_holds_the_delay_lines_of_the_rows():
 def test_the_simulated_offset_cost_follows_the_harmonics_not_the_white_figure():
     # draws 1 and 3 of 15 offsets of 8 mV sigma, injected into the behavioural loop
     runs = budget.injection.Runs(count=16384, signal_bins=(67, 89, 109, 131, 157, 179, 199, 223))
-    coefficients = budget.read_coefficients()[0]
+    coefficients = budget.read_coefficients()
     ideal = budget.injection.measure(coefficients, NTF, runs)
     for seed in (1, 3):
         case = budget.injection.Case("offsets", budget.injection.ComparatorErrors(budget.injection.offsets(0.008, seed)))

@@ -75,7 +75,6 @@ class Rows:
     offset_sigma_mv: float
     threshold_error_lsb: float
     sqnr_loss_db: float
-    full_scale_v: float
     names: frozenset
 
 
@@ -122,7 +121,7 @@ def _number(value, where):
 
 
 def read_coefficients(path=LOOP_FILE):
-    """The ELD 1.5 row of the loop step's coefficient file and its largest amplitude without overload."""
+    """The ELD 1.5 row of the loop step's coefficient file."""
     data = _toml(path, "coefficient file")
     rows = data.get("coefficients")
     if not isinstance(rows, list):
@@ -136,15 +135,7 @@ def read_coefficients(path=LOOP_FILE):
     if missing:
         raise BudgetError(f"{path}: ELD {LOOP_DELAY_CYCLES:g} has no {', '.join(missing)}")
     values = {name: _number(row[name], f"{path}: ELD {LOOP_DELAY_CYCLES:g} {name}") for name in names}
-    studies = (data.get("study") or {}).get("loop")
-    if not isinstance(studies, list):
-        raise BudgetError(f"{path}: no [[study.loop]] entries")
-    study = [entry for entry in studies if isinstance(entry, dict) and entry.get("eld") == LOOP_DELAY_CYCLES]
-    if len(study) != 1 or "largest_without_overload" not in study[0]:
-        raise BudgetError(f"{path}: no study of ELD {LOOP_DELAY_CYCLES:g} with its largest amplitude without overload")
-    amplitude = _number(study[0]["largest_without_overload"], f"{path}: largest_without_overload")
-    coefficients = loop.Coefficients(LOOP_DELAY_CYCLES, tuple(values[f"k{i}"] for i in range(5)), values["a"], 0.0)
-    return coefficients, amplitude
+    return loop.Coefficients(LOOP_DELAY_CYCLES, tuple(values[f"k{i}"] for i in range(5)), values["a"], 0.0)
 
 
 def _rows_of(data, path):
@@ -181,7 +172,6 @@ def read_rows(limits=LIMITS_FILE, config=CONFIG_FILE):
         offset_sigma_mv=_bound(locked, "offset_sigma", "max", limits),
         threshold_error_lsb=_bound(locked, "threshold_error", "max", limits),
         sqnr_loss_db=_bound(locked, "sqnr_loss", "max", limits),
-        full_scale_v=modulator.Quantizer().full_scale,
         names=frozenset(locked) | frozenset(own),
     )
 
@@ -331,8 +321,8 @@ SH_GAIN_SHARE_V2 = 2e-6
 KTC_PART = 0.5
 HOT_K = 273.15 + 125
 BOLTZMANN = 1.380649e-23
-# lowest S/H gain over the one the a path is set for; below it the largest amplitude without overload falls by
-# more than 0.03 of full scale (gain scan of the built loop, budget document)
+# lowest S/H gain over the one the a path is set for; there the largest amplitude without overload is already
+# 0.03 of full scale lower (gain scan of the built loop, budget document)
 SH_LOWEST_GAIN = 0.90
 OFFSET_DRAWS = 100
 COMPARED_SEEDS = (1, 2, 3, 4)
@@ -456,15 +446,15 @@ def cases(shares, rows, gain_high, ntf, a):
     found.append(Case("S/H noise 10 mV", hold=Hold(noise=0.010, seed=1)))
     found.append(Case("S/H gain 1.15", hold=Hold(gain=1.15)))
     found.append(Case(f"S/H gain {SH_LOWEST_GAIN:g}", hold=Hold(gain=SH_LOWEST_GAIN)))
-    found.append(Case("S/H settling residue 1/32", hold=Hold(settling=settling(rows))))
-    hold = Hold(settling(rows), sh_noise_rms(power["sh_noise"], ntf, a), gain_high, seed=2)
+    found.append(Case("S/H settling residue 1/32", hold=Hold(settling=settling())))
+    hold = Hold(settling(), sh_noise_rms(power["sh_noise"], ntf, a), gain_high, seed=2)
     for seed in COMPARED_SEEDS:
         errors = tuple(x + y for x, y in zip(systematic, injection.offsets(sigma, seed)))
         found.append(Case(f"every share, offsets of draw {seed}", Comparator(errors, NOISE_SHARE_V, seed=3), hold))
     return found
 
 
-def settling(rows, quantizer=modulator.Quantizer()):
+def settling(quantizer=modulator.Quantizer()):
     """Residue of a step that sh_settling leaves: half an LSB of a full-scale step."""
     return (quantizer.step / 2) / quantizer.full_scale
 
@@ -476,18 +466,13 @@ def _noise_run(job):
     return noise.measure(corner, work, netlist=netlist)
 
 
-def _trnoise_run(job):
-    result, corner, netlist, work = job
-    return noise.check(result, corner, work, netlist=netlist)
-
-
 # the whole step
 
 def run(loop_file=LOOP_FILE, limits=LIMITS_FILE, config=CONFIG_FILE, netlist=COMPARATOR, work=Path("build/budget"),
         workers=6, clock=Clock()):
     """Every figure of the step, computed before anything is written."""
     rows = read_rows(limits, config)
-    designed, designed_amplitude = read_coefficients(loop_file)
+    designed = read_coefficients(loop_file)
     try:
         corners = spice.corners(limits)
     except spice.SimulationError as error:
@@ -511,6 +496,9 @@ def run(loop_file=LOOP_FILE, limits=LIMITS_FILE, config=CONFIG_FILE, netlist=COM
     capacitance = least_capacitance(SH_NOISE_SHARE_V2, ntf, a)
     comparison_rows, scatter, _ = injection.comparisons(built.coefficients, ntf, runs, workers,
                                                         chosen=cases(shares, rows, gain_high, ntf, a))
+    blind = [row.name for row in comparison_rows if not row.expect_agreement and row.agrees]
+    if blind:
+        raise BudgetError(f"the simulation cannot tell a wrong hand figure from the right one: {'; '.join(blind)}")
     gains = injection.gain_stability(built.coefficients, ntf, gains=(SH_LOWEST_GAIN, 1.0))
 
     work = Path(work).resolve()
@@ -525,7 +513,7 @@ def run(loop_file=LOOP_FILE, limits=LIMITS_FILE, config=CONFIG_FILE, netlist=COM
         typical = [result for result in noises if result.corner == "tt"]
         if not typical:
             raise BudgetError(f"{limits}: no tt corner for the trnoise check")
-        trnoise = _trnoise_run((typical[0], corners["tt"], netlist, work / "trnoise"))
+        trnoise = noise.check(typical[0], corners["tt"], work / "trnoise", netlist=netlist)
     except spice.SimulationError as error:
         raise BudgetError(f"comparator benches: {error}")
     worst_noise = check_noise(noises)
@@ -534,11 +522,11 @@ def run(loop_file=LOOP_FILE, limits=LIMITS_FILE, config=CONFIG_FILE, netlist=COM
                           "from .noise, beyond 20 %")
     hold = longest_hold(holds)
 
-    return dict(rows=rows, clock=clock, paths=paths, designed=designed, designed_amplitude=designed_amplitude,
+    return dict(rows=rows, clock=clock, paths=paths, designed=designed,
                 built=built, recovery=window, classical=classical, runs=runs, offsets=offsets, shares=shares,
                 total=total, gain_high=gain_high, gain_low=SH_LOWEST_GAIN, gains=gains, capacitance=capacitance,
-                sh_noise_rms=sh_noise_rms(SH_NOISE_SHARE_V2, ntf, a), settling=settling(rows),
-                settled_pole=injection.largest_pole(ntf, a, settling=settling(rows)),
+                sh_noise_rms=sh_noise_rms(SH_NOISE_SHARE_V2, ntf, a), settling=settling(),
+                settled_pole=injection.largest_pole(ntf, a, settling=settling()),
                 comparisons=comparison_rows, scatter=scatter, holds=holds, hold=hold,
                 least_sh_delay=least_sh_delay(hold), noises=noises, worst_noise=worst_noise, trnoise=trnoise,
                 closed_loop_source=worst_noise.source(), sigma_q2=injection.quantization_power(runs.quantizer),
