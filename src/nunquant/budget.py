@@ -440,6 +440,9 @@ def cases(shares, rows, gain_high, ntf, a):
     Case, Comparator, Hold = injection.Case, injection.ComparatorErrors, injection.HoldErrors
     found = [Case(f"systematic threshold error, alternating +-{math.sqrt(power['threshold']) * 1e3:.1f} mV",
                   Comparator(systematic))]
+    worst = rows.threshold_error_lsb * modulator.Quantizer().step
+    found.append(Case(f"threshold_error row at its worst, alternating +-{worst * 1e3:.1f} mV",
+                      Comparator(injection.alternating(worst))))
     found += [Case(f"offsets of {rows.offset_sigma_mv:g} mV sigma, draw {seed}", Comparator(injection.offsets(sigma, seed)))
               for seed in COMPARED_SEEDS]
     found.append(Case(f"comparator noise {NOISE_SHARE_V * 1e3:g} mV", Comparator(noise=NOISE_SHARE_V, seed=1)))
@@ -655,9 +658,7 @@ def main(argv=None):
         print(f"{COMMAND}: {error}; nothing written", file=sys.stderr)
         return 2
     print(text_report(result))
-    for path, text in texts.items():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
+    report.write(texts)
     return 0
 
 

@@ -228,7 +228,5 @@ def main(argv=None):
         print(f"{COMMAND}: {error}; nothing written", file=sys.stderr)
         return 2
     print(text_report(result))
-    for path, text in texts.items():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
+    report.write(texts)
     return 0

@@ -10,3 +10,10 @@ def render(template, filters, **context):
     environment.globals["zip"] = zip
     environment.filters.update(filters)
     return environment.get_template(template).render(**context)
+
+
+def write(texts):
+    """Write every generated file, each path to its text, once all of them are rendered."""
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)

@@ -125,6 +125,7 @@ Each share was injected into the behavioural model of the built loop, alone and 
 | case | simulated (dB) | hand (dB) | white only (dB) | result |
 |---|---|---|---|---|
 | systematic threshold error, alternating +-8.1 mV | 1.36 | 1.20 | 1.17 | agrees |
+| threshold_error row at its worst, alternating +-12.5 mV | 2.46 | 2.46 | 2.42 | agrees |
 | offsets of 8 mV sigma, draw 1 | 3.17 | 3.40 | 0.96 | agrees |
 | offsets of 8 mV sigma, draw 2 | 1.83 | 2.05 | 1.32 | agrees |
 | offsets of 8 mV sigma, draw 3 | 1.66 | 1.48 | 0.87 | agrees |
