@@ -147,7 +147,7 @@ Not every hand figure agrees with its simulation. For "offsets of 8 mV sigma, dr
 
 ## Comparator noise
 
-The noise share is 3.0 mV rms at the quantizer input and is held by the row averaging_noise. benches/comparator_averaging_noise.sp holds clk at half supply, where the tail and the precharge devices both conduct, and takes the first stage's white input density over the decision's noise bandwidth 1/(2 T_int). T_int runs from the clock edge until op and on leave ground, in one clocked decision of the same deck. The static case carries other currents than the decision (the pair carries less, and the precharge devices, off during the decision, give half or more of its noise), so it is not the decision itself. Its density taken over the decision's own bandwidth stands for it because a hand estimate from the clocked decision (the pair's noise charge integrated over T_int, kT/C of the precharged nodes and the network resistors) comes out a little below the figure at tt and ff_hot and about half of it at ss_cold. The second stage and the latch are not in the static case. By hand they add about 0.65 mV at the input at tt, since the first stage's gain from vip - vin is only about 1.5 during the decision, and the margin to the share covers that.
+The noise share is 3.0 mV rms at the quantizer input and is held by the row averaging_noise. benches/comparator_averaging_noise.sp holds clk at half supply, where the tail and the precharge devices both conduct, and takes the first stage's white input density over the decision's noise bandwidth 1/(2 T_int). T_int runs from the clock edge until op and on leave ground, in one clocked decision of the same deck. The static case carries other currents than the decision (the pair carries less, and the precharge devices, off during the decision, give about half of its noise or more), so it is not the decision itself. Its density taken over the decision's own bandwidth stands for it because a hand estimate from the clocked decision (the pair's noise charge integrated over T_int, kT/C of the precharged nodes and the network resistors) comes out a little below the figure at tt and ff_hot and about half of it at ss_cold. The second stage and the latch are not in the static case. By hand they add about 0.65 mV at the input at tt, since the first stage's gain from vip - vin is only about 1.5 during the decision, and the margin to the share covers that.
 
 | corner | noise (mV rms) | T_int (ps) | density (nV/rtHz) |
 |---|---|---|---|
