@@ -95,9 +95,18 @@ def test_the_largest_step_is_picked_in_either_order():
     assert modulator.largest_change([0.30, 0.02, 0.10, 0.0]) == (pytest.approx(0.28), 0)
 
 
+def test_the_built_loop_keeps_the_ntf_and_its_zero_at_minus_a():
+    built = budget.built_loop(budget.loop.read_table()[0])
+    assert built.coefficients.eld == pytest.approx(1.55)
+    assert built.coefficients.a == pytest.approx(budget.read_coefficients().a, abs=1e-8)
+    assert built.ntf.zero.real == pytest.approx(-built.coefficients.a, abs=1e-6)
+    assert built.ntf.pole_error < budget.loop.POLE_BOUND and built.ntf.clearance > 0.5
+    assert built.sqnr_at_half_db > 90
+
+
 def test_the_recovery_window_and_the_rows_steps():
     # the decision row steps from -0.4 V to 5 mV past threshold 15 at 0.35 V, or the mirror of it
-    built = budget.BuiltLoop(budget.read_coefficients(), (), 0.0, 0.5, 0.86, 93.0)
+    built = budget.BuiltLoop(budget.read_coefficients(), (), 0.0, None, 0.5, 0.86, 93.0)
     ntf, _ = budget.loop.read_table()
     recovery = budget.recovery(built, ntf)
     assert recovery.decision_row_step_v == pytest.approx(0.755)

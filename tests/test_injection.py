@@ -175,7 +175,7 @@ def test_the_classical_loop_fails_at_the_delay_of_the_fast_loop():
 
 
 def test_the_loop_re_solved_for_the_dac_delay_keeps_its_ntf():
-    exact = loop.solve(NTF, 1.6)
+    exact = loop.solve(NTF, 1.55)
     denominator, rest = loop.ntf_denominator(exact, NTF)
     assert max(abs(b - table) for b, table in zip(denominator, NTF.b)) < loop.ROUND_TRIP_BOUND
     assert rest < loop.ROUND_TRIP_BOUND

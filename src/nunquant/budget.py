@@ -261,6 +261,8 @@ class BuiltLoop:
     coefficients: loop.Coefficients
     denominator: tuple
     beyond_b4: float
+    # the NTF's zero at -a and its distance from the nearest pole, from the exact gains
+    ntf: loop.NtfCheck
     without_overload: float
     bounded: float
     sqnr_at_half_db: float
@@ -274,13 +276,15 @@ def built_loop(ntf, clock=Clock(), setup=None):
     error = max(abs(b - reference) for b, reference in zip(denominator, ntf.b))
     if error > loop.ROUND_TRIP_BOUND:
         raise BudgetError(f"ELD {clock.tau_d:g}: the built loop gives b0 to b4 back only within {error:.2g}")
+    # the written gains leave terms of about 1e-8 beyond b4, which check_ntf would count as poles near zero
+    check = loop.check_ntf(solved, ntf)
     # the study runs the coefficients as written, as the loop step does
     coefficients = solved.written()
     without_overload, bounded = modulator.stable_amplitudes(coefficients, ntf, setup)
     half = modulator.run_point(coefficients, ntf, 0.5, setup)
     if half.sqnr_db is None:
         raise BudgetError(f"ELD {clock.tau_d:g}: the loop runs away at half scale")
-    return BuiltLoop(coefficients, denominator, rest, without_overload, bounded, half.sqnr_db)
+    return BuiltLoop(coefficients, denominator, rest, check, without_overload, bounded, half.sqnr_db)
 
 
 # recovery of the comparator between two samples
