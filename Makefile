@@ -2,9 +2,9 @@ export PDK := ihp-sg13g2
 PYTHON := .venv/bin/python
 CELLS := comparator comparator_averaging
 
-.PHONY: all venv loop budget schematics netlists layouts signoff test pending study clean
+.PHONY: all venv loop budget devices schematics netlists layouts signoff test pending study clean
 
-all: loop netlists budget layouts signoff
+all: loop netlists budget devices layouts signoff
 
 # coefficients and the behavioural study, from the table cut out of the paper
 loop: venv design/loop.toml
@@ -17,6 +17,12 @@ budget: venv netlists design/budget.toml
 
 design/budget.toml doc/budget.md &: design/loop.toml signoff/backend.limits.toml signoff/backend.toml build/netlist/comparator_averaging.spice benches/comparator_averaging_hold.sp benches/comparator_averaging_noise.sp benches/comparator_averaging_trnoise.sp src/nunquant/budget.py src/nunquant/injection.py src/nunquant/noise.py src/nunquant/modulator.py src/nunquant/templates/budget.md.j2
 	$(PYTHON) -m nunquant budget
+
+# device tables, the fitted equation model and its checks against ngspice
+devices: venv netlists design/devices/model.toml
+
+design/devices/model.toml doc/devices.md doc/predicted_measured.md &: signoff/backend.limits.toml design/crossings.toml design/sizing.json build/netlist/comparator.spice benches/comparator_op.sp benches/comparator_preamp_ac.sp benches/comparator_preamp_node.sp src/nunquant/mos.py src/nunquant/passives.py src/nunquant/device_model.py src/nunquant/devices.py src/nunquant/tables.py src/nunquant/mismatch.py src/nunquant/templates/devices.md.j2 src/nunquant/templates/predicted_measured.md.j2
+	$(PYTHON) -m nunquant devices
 
 venv: .venv/.done
 

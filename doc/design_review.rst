@@ -194,5 +194,5 @@ The five findings below were raised against the rewritten comparator paragraphs 
      - serious
      - A weak-inversion pair compresses more than a moderate-inversion pair at 30 mV of input, which moves the threshold of a comparator with two pairs at different levels.
      - The large-signal transconductances of the two paths at 30 mV are matched to about 5 %, from characterisation.
-     - The offset bench with the ladder held on a mixed-polarity comparator; the equation model when the device step is built.
-     - Not applicable to comparator_averaging, which has one pair. The second round's complementary candidate matches its two paths within 2.3 % at tt, ss_cold, ff_hot, sf and fs and within 4.4 % at ff_cold on its schematic, but loses decisions and offset and was not chosen (comparator document, Redesign study). No equation model exists yet to predict the shift.
+     - The offset bench with the ladder held on a mixed-polarity comparator; the equation model of the devices step.
+     - Not applicable to comparator_averaging, which has one pair. The second round's complementary candidate matches its two paths within 2.3 % at tt, ss_cold, ff_hot, sf and fs and within 4.4 % at ff_cold on its schematic, but loses decisions and offset and was not chosen (comparator document, Redesign study). The equation model now exists (devices document), and no kept comparator has two pairs whose shift it would predict.

@@ -1,11 +1,12 @@
 import argparse
 import sys
 
-from nunquant import benches, budget, draw, headroom, loop_step, mismatch, sim, study
+from nunquant import benches, budget, devices, draw, headroom, loop_step, mismatch, sim, study
 
 COMMANDS = {
     "benches": (benches.main, "write the decks of the other comparator cells from the comparator's decks"),
     "budget": (budget.main, "delay, SQNR and noise budgets of the quantizer and the sample-and-hold"),
+    "devices": (devices.main, "characterise the kit's devices with ngspice and fit the equation model"),
     "draw": (draw.main, "write xschem schematics and symbols from design/sizing.json"),
     "headroom": (headroom.main, "Vds above Vdsat of the comparator's static current sources at every corner"),
     "loop": (loop_step.main, "loop coefficients by impulse-response matching and the behavioural study"),

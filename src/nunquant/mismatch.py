@@ -20,20 +20,33 @@ class BudgetError(RuntimeError):
     pass
 
 
-def pelgrom(path=None):
-    """Threshold mismatch coefficients of the kit in V um, read from its ngspice mismatch library."""
+def coefficients(path=None, names=("delvto", "factuo", "dw", "dl")):
+    """Mismatch coefficients of the kit for each kind, read from its ngspice mismatch library.
+
+    delvto in V um and factuo (relative current factor) in um scale with one over the root of the gate area;
+    dw_um and dl_um are drawn once for every instance whatever its size.
+    """
     path = Path(path) if path else spice.model_dir() / "models" / MISMATCH_LIB
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise BudgetError(f"{path}: no mismatch library")
+    scale = {"delvto": 1.0, "factuo": 1.0, "dw": 1e6, "dl": 1e6}
     found = {}
     for kind in ("nmos", "pmos"):
-        match = re.search(rf"^\.param\s+sg13g2_lv_{kind}_delvto_mm\s*=\s*([0-9.eE+-]+)\s*$", text, re.MULTILINE)
-        if not match:
-            raise BudgetError(f"{path}: no threshold mismatch coefficient for sg13g2_lv_{kind}")
-        found[kind] = float(match.group(1))
+        found[kind] = {}
+        for name in names:
+            factor = scale[name]
+            match = re.search(rf"^\.param\s+sg13g2_lv_{kind}_{name}_mm\s*=\s*([0-9.eE+-]+)\s*$", text, re.MULTILINE)
+            if not match:
+                raise BudgetError(f"{path}: no {name} mismatch coefficient for sg13g2_lv_{kind}")
+            found[kind][name if factor == 1.0 else f"{name}_um"] = factor * float(match.group(1))
     return found
+
+
+def pelgrom(path=None):
+    """Threshold mismatch coefficients of the kit in V um, read from its ngspice mismatch library."""
+    return {kind: values["delvto"] for kind, values in coefficients(path, ("delvto",)).items()}
 
 
 def sigma_vt(device, size, coefficients):

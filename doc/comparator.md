@@ -21,7 +21,7 @@ The StrongARM (mc, mi1, mi2, mn1, mn2, mp1, mp2) evaluates on the rising edge of
 
 ## Sizing by hand
 
-The first sizing is a hand calculation checked by short ngspice runs; the optimiser of the sizing step replaces it later.
+The first sizing is a hand calculation checked by short ngspice runs; the optimiser of the sizing step replaces it later. The devices step recomputes the input device's Vgs, the tail's margin and the preamplifier's gain and pole from the fitted device model and sets them beside the benches (Predicted against measured, Comparator, sizing by hand). The model adds the body effect of the raised source of the pair, which puts about 15 mV on its Vgs at ss_cold and tap 1 and which this calculation leaves out.
 
 **Input pairs.** Comparator 1 has one pair balanced at 0.425 V, and at 0.57 V input common mode its vip sits 30 mV lower still. Each input device is 48 um wide for 5 uA (0.1 uA/um), where it needs 0.29 V of Vgs at ss_cold (0.425 V less the 131 mV of tail Vds in the table below), and the tail keeps more than 100 mV even at 0.57 V common mode. The channel is 1 um long because the kit's NMOS threshold falls with channel length up to about 1 um (reverse short-channel effect), which buys tail voltage at no current. Pelgrom mismatch with the kit's 3.9 mV um gives 0.56 mV for each input device and 1.13 mV input-referred for the four of them.
 
