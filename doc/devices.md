@@ -95,5 +95,5 @@ The rppd resistance is sheet l/(w + dw) (1 + tc1 dT + tc2 dT^2) + end/w (1 + tc_
 
 ## Run
 
-This file was written by `nunquant devices --refit`, which fits the committed tables again without a sweep, in 2 one-core minutes, rounded up. The time depends on the machine.
+The sweep that wrote the tables took 3 one-core minutes of ngspice, rounded up, and the whole command 5, most of it in the fit and the mismatch samples. The time depends on the machine.
 One ngspice run has one thread and its own folder under build/devices/.
