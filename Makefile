@@ -21,7 +21,7 @@ design/budget.toml doc/budget.md &: design/loop.toml signoff/backend.limits.toml
 # device tables, the fitted equation model and its checks against ngspice
 devices: venv netlists design/devices/model.toml
 
-design/devices/model.toml doc/devices.md doc/predicted_measured.md &: signoff/backend.limits.toml design/crossings.toml design/sizing.json build/netlist/comparator.spice benches/comparator_op.sp benches/comparator_preamp_ac.sp benches/comparator_preamp_node.sp src/nunquant/mos.py src/nunquant/passives.py src/nunquant/device_model.py src/nunquant/devices.py src/nunquant/tables.py src/nunquant/mismatch.py src/nunquant/templates/devices.md.j2 src/nunquant/templates/predicted_measured.md.j2
+design/devices/model.toml doc/devices.md doc/predicted_measured.md &: signoff/backend.limits.toml design/crossings.toml design/sizing.json build/netlist/comparator.spice benches/comparator_op.sp benches/comparator_preamp_ac.sp benches/comparator_preamp_node.sp benches/comparator_preamp_step.sp src/nunquant/mos.py src/nunquant/passives.py src/nunquant/device_model.py src/nunquant/devices.py src/nunquant/tables.py src/nunquant/mismatch.py src/nunquant/templates/devices.md.j2 src/nunquant/templates/predicted_measured.md.j2
 	$(PYTHON) -m nunquant devices
 
 venv: .venv/.done

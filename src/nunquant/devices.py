@@ -23,6 +23,7 @@ SIZING = Path("design/sizing.json")
 OP_BENCH = Path("benches/comparator_op.sp")
 PREAMP_BENCH = Path("benches/comparator_preamp_ac.sp")
 NODE_BENCH = Path("benches/comparator_preamp_node.sp")
+STEP_BENCH = Path("benches/comparator_preamp_step.sp")
 
 TABLE_FILES = (*mos.TABLES.values(), mos.FINGER_TABLE, mos.BODY_TABLE, passives.RPPD_TABLE, passives.CMIM_TABLE)
 # the comparator's input device m1a at its bias, at the corner of the hand sizing
@@ -229,6 +230,7 @@ def comparator_lines(model, work, netlist=COMPARATOR, sizing=SIZING):
     tap, corner = 8, corners["tt"]
     figures, _ = spice.run_deck(PREAMP_BENCH, [netlist], corner, Path(work) / "comparator_preamp", {"tap": tap})
     node, _ = spice.run_deck(NODE_BENCH, [netlist], corner, Path(work) / "comparator_node", {"tap": tap})
+    step, _ = spice.run_deck(STEP_BENCH, [netlist], corner, Path(work) / "comparator_step", {"tap": tap})
     load, pair, _, _ = preamplifier(model, sizes, corner.name, corner.vdd, 0.6)
     latch = sizes["mi2"]
     floor = model.curve("nmos", corner.name, latch["l"], 0.6, latch["w"] / latch["ng"]).id_range[0]
@@ -239,11 +241,14 @@ def comparator_lines(model, work, netlist=COMPARATOR, sizing=SIZING):
     pole = 1e-6 * load.gm_s / (2 * math.pi * capacitance)
     bench = f"`nunquant sim {PREAMP_BENCH} --corner {corner.name} --param tap={tap}`"
     node_bench = f"`nunquant sim {NODE_BENCH} --corner {corner.name} --param tap={tap}`"
+    step_bench = f"`nunquant sim {STEP_BENCH} --corner {corner.name} --param tap={tap}`"
     lines.append(Line("preamplifier gain, gm of m1a over gm of mlp", corner.name, pair.gm_s / load.gm_s,
                       figures["preamp_gain"], "", bench))
     lines.append(Line("capacitance of on", corner.name, 1e15 * capacitance, node["node_c_ff"], "fF", node_bench))
     lines.append(Line("pole of on, gm of mlp over its capacitance", corner.name, pole, node["node_pole_mhz"], "MHz",
                       node_bench))
+    lines.append(Line("preamplifier time constant, 63 % of a 5 mV step", corner.name, 1e6 / (2 * math.pi * pole),
+                      step["preamp_tau_ps"], "ps", step_bench))
     lines.append(Line("preamplifier bandwidth, the same pole", corner.name, pole, figures["preamp_mhz"], "MHz", bench))
     return lines, capacitance
 
@@ -389,6 +394,8 @@ def value(number, unit):
         return f"{number:.0f} MHz"
     if unit == "fF":
         return f"{number:.1f} fF"
+    if unit == "ps":
+        return f"{number:.0f} ps"
     return f"{number:.2f}"
 
 

@@ -86,24 +86,25 @@ def deck(kind, length_um, width_um):
     ]) + "\n"
 
 
-def parse_sweep(text, where):
-    """Columns of a wrdata file (sweep value and value of each vector), checked for the expected point count."""
-    count = round(VGS_MAX_V / VGS_STEP_V) + 1
-    columns = len(QUANTITIES) + 1
-    points = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
+def wrdata(text, where, vectors, points):
+    """The vectors' values of each point of a wrdata file, which writes the sweep value before every vector."""
+    found = []
+    for number, line in enumerate((line for line in text.splitlines() if line.strip()), 1):
         try:
             values = [float(value) for value in line.split()]
         except ValueError:
             raise MosError(f"{where}:{number}: unparsed line {line.strip()[:60]!r}")
-        if len(values) != 2 * columns or not all(math.isfinite(value) for value in values):
-            raise MosError(f"{where}:{number}: {len(values)} values, not {2 * columns} finite ones")
-        points.append(values[1::2])
-    if len(points) != count * len(VDS_V):
-        raise MosError(f"{where}: {len(points)} points, not {count * len(VDS_V)}")
-    return points
+        if len(values) != 2 * vectors or not all(math.isfinite(value) for value in values):
+            raise MosError(f"{where}:{number}: {len(values)} values, not {2 * vectors} finite ones")
+        found.append(values[1::2])
+    if len(found) != points:
+        raise MosError(f"{where}: {len(found)} points, not {points}")
+    return found
+
+
+def parse_sweep(text, where):
+    count = round(VGS_MAX_V / VGS_STEP_V) + 1
+    return wrdata(text, where, len(QUANTITIES) + 1, count * len(VDS_V))
 
 
 def rows_of(kind, corner, length_um, width_um, points):
@@ -180,16 +181,7 @@ def finger_deck(kind, length_um, width_um):
 
 def finger_rows(kind, corner, length_um, width_um, text, where):
     rows = []
-    lines = [line for line in text.splitlines() if line.strip()]
-    if len(lines) != len(VDS_V):
-        raise MosError(f"{where}: {len(lines)} points, not {len(VDS_V)}")
-    for number, (vds, line) in enumerate(zip(VDS_V, lines), 1):
-        try:
-            values = [float(value) for value in line.split()][1::2]
-        except ValueError:
-            raise MosError(f"{where}:{number}: unparsed line {line.strip()[:60]!r}")
-        if len(values) != 12 or not all(math.isfinite(value) for value in values):
-            raise MosError(f"{where}:{number}: not 12 finite values")
+    for vds, values in zip(VDS_V, wrdata(text, where, 12, len(VDS_V))):
         totals = []
         for first in (0, 6):
             cgg, cgsol, cgdol, cgd, cdd, cjd = values[first:first + 6]
@@ -239,17 +231,7 @@ def vgs_at(vgs, currents, target):
 
 def body_rows(kind, corner, length_um, width_um, text, where):
     count = round(VGS_MAX_V / BODY_STEP_V) + 1
-    values = []
-    for number, line in enumerate((line for line in text.splitlines() if line.strip()), 1):
-        try:
-            pair = [float(value) for value in line.split()]
-        except ValueError:
-            raise MosError(f"{where}:{number}: unparsed line {line.strip()[:60]!r}")
-        if len(pair) != 2 or not all(math.isfinite(value) for value in pair):
-            raise MosError(f"{where}:{number}: not two finite values")
-        values.append(abs(pair[1]))
-    if len(values) != count * (len(VSB_V) + 1):
-        raise MosError(f"{where}: {len(values)} points, not {count * (len(VSB_V) + 1)}")
+    values = [abs(current) for current, in wrdata(text, where, 1, count * (len(VSB_V) + 1))]
     vgs = [index * BODY_STEP_V for index in range(count)]
     sweeps = [values[index * count:(index + 1) * count] for index in range(len(VSB_V) + 1)]
     rows = []

@@ -31,7 +31,7 @@ ss_hot is characterised beside the specification's corners because a latch whose
 
 Each device, corner, length, finger width and Vds has one curve in Vgs. The current follows the charge-based EKV form: the normalised source and drain charges q of 2q + ln q = (Vgs - Vt0)/(n UT) and ((Vgs - Vt0)/n - Vds)/UT give Id/W = I0 (qs^2 + qs - qd^2 - qd) / (1 + theta qs + theta2 qs^2), with a slope factor n = n0 + n1 qs/(1 + qs). gm/Id is the derivative of its logarithm. Vdsat is UT (c0 + c1 qs)/(1 + c2 qs), in the sense of the kit's vdss. Each capacitance is a linear sum of a constant, the charge-sheet partitions of Cgs and Cgd, 1/(1 + qs) and UT qs, with a threshold and slope of its own. The current is fitted on its logarithm and on gm/Id together, and points below 0.0001 uA/um, where leakage takes over, are left out.
 
-The model answers at a characterised length. Between finger widths it interpolates in the logarithm of the width, and between drain voltages linearly, the current in its logarithm. It answers the current, gm/Id, Vgs for a current, the width for a current at a given gm/Id, Vdsat, Cgg, Cgd and Cdd of a device of several fingers, fT and the sigma of Vgs, and it refuses a length off the grid, a finger width, Vds or current density outside the characterised range.
+The model answers at a characterised length. Between finger widths it interpolates in the logarithm of the width, and between drain voltages linearly, the current in its logarithm. It answers the current, gm/Id, Vgs for a current, the width for a current at a given gm/Id, Vdsat, Cgg, Cgd and Cdd of a device of several fingers, fT and the sigma of Vgs, and it refuses a length off the grid, a finger width, Vds or current density outside the characterised range. gds/Id and Vth stay in the tables, and the model does not answer them.
 
 A source above the bulk raises Vgs at a given current by gamma (sqrt(phi + Vsb) - sqrt(phi)), with gamma a cubic in the decimal logarithm of the current density, because the shift grows in strong inversion. The model takes every other figure at the same current as without the shift, and refuses Vsb outside 0 V to 0.6 V. The body fit leaves out the shifts at 0.15 V and 0.45 V and is measured on them.
 

@@ -12,8 +12,9 @@ Each line gives a figure predicted from the fitted device model beside the same 
 | preamplifier gain, gm of m1a over gm of mlp | tt | 0.90 | 0.85 | +5.2 % | `nunquant sim benches/comparator_preamp_ac.sp --corner tt --param tap=8` |
 | capacitance of on | tt | 92.9 fF | 88.3 fF | +5.3 % | `nunquant sim benches/comparator_preamp_node.sp --corner tt --param tap=8` |
 | pole of on, gm of mlp over its capacitance | tt | 268 MHz | 306 MHz | -12.2 % | `nunquant sim benches/comparator_preamp_node.sp --corner tt --param tap=8` |
+| preamplifier time constant, 63 % of a 5 mV step | tt | 593 ps | 692 ps | -14.3 % | `nunquant sim benches/comparator_preamp_step.sp --corner tt --param tap=8` |
 | preamplifier bandwidth, the same pole | tt | 268 MHz | 419 MHz | -35.9 %, miss | `nunquant sim benches/comparator_preamp_ac.sp --corner tt --param tap=8` |
 
-The model solves the preamplifier as the comparator document does by hand: the load diode (mlp) at 10 uA, the input device (m1a) at 5 uA with its drain on the load's gate and its source a Vgs below the pair level, lifted above the bulk by that much, and the tail (mta) at 10 uA with that source as its Vds. The bench's tail carries less than 10 uA where its Vds is small, which the hand calculation does not see. The capacitance of on adds the drains of m1a and m2b, the load's gate and drain and the gate of the latch input mi2, which is off in reset and is taken at the least current density that the model was fitted to. benches/comparator_preamp_node.sp measures it as the admittance of on at 100 MHz with every input held.
+The model solves the preamplifier as the comparator document does by hand: the load diode (mlp) at 10 uA, the input device (m1a) at 5 uA with its drain on the load's gate and its source a Vgs below the pair level, lifted above the bulk by that much, and the tail (mta) at 10 uA with that source as its Vds. The bench's tail carries less than 10 uA where its Vds is small, which the hand calculation does not see. The capacitance of on adds the drains of m1a and m2b, the load's gate and drain and the gate of the latch input mi2, which is off in reset and is taken at the least current density that the model was fitted to. benches/comparator_preamp_node.sp measures it as the admittance of on at 100 MHz with every input held, and benches/comparator_preamp_step.sp times the output's response to a 5 mV step of vip - vin.
 
-The preamplifier's response is not a single pole. Above 100 MHz the ac bench's gain falls more slowly than one pole at the node's figure would let it, so its 3 dB bandwidth lies well above the pole of on, and the last line misses for that reason. The coupling of vip into on through m1a's gate-drain capacitance is the likely cause of that zero, and it was not separated. The pole of on itself is the figure that the hand sizing gives.
+The preamplifier's response is not a single pole. After a step, the output covers 63 % of its way more slowly than the pole of on alone would let it, and in the ac bench the gain falls more slowly above 100 MHz than one pole at the node's figure would let it, so the 3 dB bandwidth lies well above the pole of on and the last line misses for that reason. A slow pole-zero pair from the tails and the coupling of vip into on through m1a's gate-drain capacitance are the likely causes, and they were not separated. The pole of on itself is the figure that the hand sizing gives.
