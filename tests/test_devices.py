@@ -162,7 +162,7 @@ def test_slowest_corner_of_the_model(model):
     ({"vds_v": 0.7}, "outside the characterised"),
     ({"w_um": 0.2}, "finger of 0.2 um"),
     ({"id_a": 1.0}, "outside the fitted"),
-    ({"vsb_v": 0.8}, "vsb = 0.8 V"),
+    ({"vsb_v": 0.95}, "vsb = 0.95 V"),
     ({"vsb_v": -0.1}, "vsb = -0.1 V"),
     ({"corner": "nokit"}, "no curves"),
 ])
@@ -273,8 +273,49 @@ def test_command_writes_nothing_past_a_bound(tmp_path, monkeypatch):
     assert {path: path.read_text() for path in before} == before
 
 
-def test_refit_without_tables_fails(tmp_path, monkeypatch, capsys):
+def test_refit_without_netlist_or_tables_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert devices.main(["--refit", "--work", str(tmp_path / "work")]) == 2
+    assert "no netlist of the comparator" in capsys.readouterr().err
+    (tmp_path / devices.COMPARATOR).parent.mkdir(parents=True)
+    (tmp_path / devices.COMPARATOR).write_text(".subckt comparator\n.ends\n")
+    assert devices.main(["--refit", "--work", str(tmp_path / "work")]) == 2
     assert "no table to fit" in capsys.readouterr().err
-    assert not (tmp_path / "design").exists()
+    assert not (tmp_path / "design").exists() and not (tmp_path / "doc").exists()
+
+
+def test_switch_on_resistance_at_mid_scale_and_ss_cold(model, tmp_path):
+    # the S/H's nmos switch with its gate at vdd and both ends near 0.6 V, 20 mV apart
+    deck = tmp_path / "switch.sp"
+    deck.write_text("\n".join([
+        "* switch on-resistance", "vg g 0 1.14", "vs s 0 0.6", "vd d 0 0.62",
+        "xm d g s 0 sg13_lv_nmos w=4u l=0.13u ng=1", ".control", "op",
+        "let ron=0.02/abs(@n.xm.nsg13_lv_nmos[ids])", 'echo "ron_ohm = $&ron"', ".endc", ".end"]) + "\n")
+    figures, _ = spice.run_deck(deck, [], mos.corner_set()["ss_cold"], tmp_path)
+    resistance = model.on_resistance("nmos", "ss_cold", 0.13, 4.0, 0.54, vsb_v=0.6)
+    assert resistance == pytest.approx(figures["ron_ohm"], rel=0.1)
+
+
+def body_text(cap_at_06):
+    """wrdata text of a device whose threshold rises by 0.1 V per volt of vsb, its current capped at vds 0.6 V."""
+    count = round(mos.VGS_MAX_V / mos.BODY_STEP_V) + 1
+    lines = []
+    for vds in mos.VDS_V:
+        for vsb in (0.0, *mos.VSB_V):
+            for index in range(count):
+                vgs = index * mos.BODY_STEP_V
+                current = 1e-12 * math.exp((vgs - 0.1 * vsb) / 0.05)
+                if vds == 0.6:
+                    current = min(current, cap_at_06)
+                lines.append(f" {vgs:.6e} {current:.9e}")
+    return "\n".join(lines)
+
+
+def test_body_rows_read_the_shift_of_an_exponential_device():
+    rows = mos.body_rows("nmos", "tt", 1.0, 2.0, body_text(1e-6), "body.txt")
+    assert {row["vds_v"] for row in rows} == set(mos.VDS_V)
+    assert all(row["dvgs_v"] == pytest.approx(0.1 * row["vsb_v"], abs=1e-6) for row in rows)
+    # 1 uA in 2 um reaches 0.01 and 0.1 uA/um but no higher density
+    assert {row["density_ua_um"] for row in rows if row["vds_v"] == 0.6} == {0.01, 0.1}
+    with pytest.raises(mos.MosError, match="no density"):
+        mos.body_rows("nmos", "tt", 1.0, 2.0, body_text(1e-9), "body.txt")

@@ -13,13 +13,19 @@ BOLTZMANN_V_K = 8.617333262e-5
 # currents below this density are leakage rather than channel current, and the model is not fitted there
 FLOOR_UA_UM = 1e-4
 CAPACITANCES = ("cgg", "cgd", "cdd")
-# hold-out bounds, in percent but for the length term, whose error is in mV of Vgs sigma
+# hold-out bounds in percent, but in mV for the length term of the Vgs sigma and for the body shift
 BOUNDS = {"id": 10.0, "gm_id": 5.0, "vdsat": 10.0, "cgg": 10.0, "cgd": 10.0, "cdd": 10.0, "ft": 10.0,
           "sigma_l_mv": 1.0, "body_mv": 3.0}
 # source-bulk voltages whose shifts the body fit leaves out
-BODY_HELD_V = (0.15, 0.45)
+BODY_HELD_V = (0.15, 0.45, 0.75)
 GRID_STEP = 1e-4
+# gm/Id counts this many times its relative error against the logarithm of the current
+GM_ID_WEIGHT = 2.0
+# starting points of the current fit: vt0, n0, n1, n2, ln i0, theta, theta2
+STARTS = ((0.4, 1.3, 0.0, 0.0, 0.0, 0.1, 0.0), (0.3, 1.2, 0.3, 0.0, 1.0, 0.5, 0.0),
+          (0.5, 1.5, -0.3, 0.0, -1.0, 0.0, 0.1))
 DIGITS = 7
+SIZES = {"current": 7, "vdsat": 3, "cgg": 7, "cgd": 7, "cdd": 7, "length": 4, "id_range": 2, "fingers": 3, "body": 7}
 
 
 class ModelError(ValueError):
@@ -39,13 +45,14 @@ def rounded(values):
 class Curve:
     """One device at one corner, length, finger width and drain voltage, as a function of Vgs (magnitudes for the pmos).
 
-    current: vt0, n0, n1, ln i0, theta, theta2 of a charge-based model, i0 in uA/um
+    current: vt0, n0, n1, n2, ln i0, theta, theta2 of a charge-based model, i0 in uA/um
     vdsat: c0, c1, c2 of UT (c0 + c1 qs) / (1 + c2 qs)
     capacitances: vt, n, k0..k4 of k0 + k1 cgs' + k2 cgd' + k3 / (1 + qs) + k4 UT qs in fF/um
     length: a0..a3 of dVgs/dL at a fixed current in V/um, over 1, qs / (1 + qs), UT qs, (UT qs)^2
     fingers: what each further finger saves of cgg and cgd, and each pair of fingers of the drain junction, in fF/um
-    body: phi, g0..g3 of the shift of Vgs at a fixed current, gamma (sqrt(phi + Vsb) - sqrt(phi)), with
-        gamma = g0 + g1 u + g2 u^2 + g3 u^3 and u the decimal logarithm of the current density in uA/um
+    body: phi, g0..g3, u_low, u_high of the shift of Vgs at a fixed current, gamma (sqrt(phi + Vsb) - sqrt(phi)),
+        with gamma = g0 + g1 u + g2 u^2 + g3 u^3, u the decimal logarithm of the current density in uA/um, held
+        between u_low and u_high, the densities that the shifts were read at
     """
     device: str
     corner: str
@@ -59,7 +66,7 @@ class Curve:
     length: tuple
     id_range: tuple = field(default=(0.0, 0.0))
     fingers: tuple = field(default=(0.0, 0.0, 0.0))
-    body: tuple = field(default=(1.0, 0.0, 0.0, 0.0, 0.0))
+    body: tuple = field(default=(1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0))
 
     def body_shift(self, vsb, density):
         return body_formula(self.body, vsb, density)
@@ -69,15 +76,16 @@ class Curve:
         return BOLTZMANN_V_K * (self.temp_c + 273.15)
 
     def charges(self, vgs):
-        vt0, n0, n1 = self.current[:3]
+        vt0, n0, n1, n2 = self.current[:4]
         first = charge((vgs - vt0) / n0 / self.ut)
-        slope = n0 + n1 * first / (1 + first)
+        inversion = first / (1 + first)
+        slope = n0 + inversion * (n1 + n2 * inversion)
         pinch = (vgs - vt0) / slope
         return charge(pinch / self.ut), charge((pinch - self.vds_v) / self.ut)
 
     def density(self, vgs):
         """Drain current per width in uA/um."""
-        _, _, _, log_i0, theta, theta2 = self.current
+        log_i0, theta, theta2 = self.current[4:]
         source, drain = self.charges(vgs)
         normalised = source * source + source - drain * drain - drain
         return math.exp(log_i0) * normalised / (1 + theta * source + theta2 * source * source)
@@ -112,6 +120,9 @@ class Curve:
 
     @classmethod
     def from_parameters(cls, entry):
+        for name, size in SIZES.items():
+            if not isinstance(entry.get(name), list) or len(entry[name]) != size:
+                raise ModelError(f"a curve of the model is incomplete ({name} needs {size} numbers)")
         try:
             return cls(str(entry["device"]), str(entry["corner"]), float(entry["l_um"]), float(entry["w_um"]),
                        float(entry["vds_v"]),
@@ -219,8 +230,8 @@ def held_out(row):
 
 
 def body_formula(values, vsb, density):
-    phi, g0, g1, g2, g3 = values
-    decade = np.log10(density)
+    phi, g0, g1, g2, g3, low, high = values
+    decade = np.clip(np.log10(density), low, high)
     return (g0 + decade * (g1 + decade * (g2 + decade * g3))) * (np.sqrt(phi + vsb) - math.sqrt(phi))
 
 
@@ -236,12 +247,13 @@ def fit_body(rows):
     vsb = np.array([row["vsb_v"] for row in used])
     density = np.array([row["density_ua_um"] for row in used])
     shift = np.array([row["dvgs_v"] for row in used])
-    solution = least_squares(lambda values: body_formula(values, vsb, density) - shift, [0.8, 0.3, 0.0, 0.0, 0.0],
-                             bounds=([0.05, 0.0, -1.0, -1.0, -1.0], [3.0, 3.0, 1.0, 1.0, 1.0]))
-    return rounded(solution.x)
+    decades = (float(np.log10(density.min())), float(np.log10(density.max())))
+    solution = least_squares(lambda values: body_formula([*values, *decades], vsb, density) - shift,
+                             [0.8, 0.3, 0.0, 0.0, 0.0], bounds=([0.05, 0.0, -1.0, -1.0, -1.0], [3.0, 3.0, 1.0, 1.0, 1.0]))
+    return rounded([*solution.x, *decades])
 
 
-def fit_curve(rows, temp_c, fingers, body=(1.0, 0.0, 0.0, 0.0, 0.0)):
+def fit_curve(rows, temp_c, fingers, body=(1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)):
     """The curve of one device, corner, length, width and drain voltage from the points that the fit may use."""
     first = rows[0]
     used = [row for row in rows if row["id_ua_um"] >= FLOOR_UA_UM and not held_out(row)]
@@ -253,7 +265,7 @@ def fit_curve(rows, temp_c, fingers, body=(1.0, 0.0, 0.0, 0.0, 0.0)):
     gm_id = np.array([row["gm_id"] for row in used])
     ut = BOLTZMANN_V_K * (temp_c + 273.15)
     shell = Curve(first["device"], first["corner"], first["l_um"], first["w_um"], first["vds_v"], temp_c,
-                  (0.4, 1.3, 0.0, 0.0, 0.0, 0.0), (4.0, 2.0, 0.1), {}, (0.0,) * 4)
+                  STARTS[0], (4.0, 2.0, 0.1), {}, (0.0,) * 4)
 
     def with_current(values):
         return Curve(shell.device, shell.corner, shell.l_um, shell.w_um, shell.vds_v, temp_c, tuple(values),
@@ -264,11 +276,13 @@ def fit_curve(rows, temp_c, fingers, body=(1.0, 0.0, 0.0, 0.0, 0.0)):
         with np.errstate(invalid="ignore", divide="ignore"):
             logs = curve.log_density(vgs)
             slopes = curve.gm_id(vgs)
-        residual = np.concatenate([logs - np.log(density), 2 * (slopes - gm_id) / gm_id])
+        residual = np.concatenate([logs - np.log(density), GM_ID_WEIGHT * (slopes - gm_id) / gm_id])
         return np.nan_to_num(residual, nan=1e3, posinf=1e3, neginf=-1e3)
 
-    solution = least_squares(current_residual, [0.4, 1.3, 0.0, 0.0, 0.1, 0.0],
-                             bounds=([-0.5, 1.0, -1.0, -10.0, -2.0, -2.0], [1.2, 3.0, 2.0, 10.0, 5.0, 5.0]))
+    # a few fixed starts, since short devices at low Vds have more than one local fit
+    solution = min((least_squares(current_residual, start, bounds=([-0.5, 1.0, -1.0, -1.0, -10.0, -2.0, -2.0],
+                                                                   [1.2, 3.0, 2.0, 1.0, 10.0, 5.0, 5.0]))
+                    for start in STARTS), key=lambda result: result.cost)
     current = rounded(solution.x)
     curve = with_current(current)
     source, _ = curve.charges(vgs)
@@ -311,7 +325,7 @@ def fit(rows, finger_rows, body_rows, corners):
     """Curves of every device, corner, length, width and drain voltage; corners maps names to temperatures."""
     shifts = {}
     for row in body_rows:
-        shifts.setdefault((row["device"], row["corner"], row["l_um"], row["w_um"]), []).append(row)
+        shifts.setdefault((row["device"], row["corner"], row["l_um"], row["w_um"], row["vds_v"]), []).append(row)
     body = {key: fit_body(members) for key, members in shifts.items()}
     fingers = {}
     for row in finger_rows:
@@ -325,10 +339,10 @@ def fit(rows, finger_rows, body_rows, corners):
             raise ModelError(f"corner {key[1]} of the table has no temperature")
         if key not in fingers:
             raise ModelError(f"the finger table has no row for {key}")
-        if key[:4] not in body:
-            raise ModelError(f"the body table has no rows for {key[:4]}")
+        if key not in body:
+            raise ModelError(f"the body table has no rows for {key}")
         curves.append(fit_curve(sorted(members, key=lambda row: row["vgs_v"]), corners[key[1]], fingers[key],
-                                body[key[:4]]))
+                                body[key]))
     return Model(curves)
 
 
@@ -461,6 +475,12 @@ class Model:
             float(curve.vdsat_v(vgs_v)), 1e-15 * cgg, 1e-15 * cgd, 1e-15 * cdd,
             self.sigma_vgs(curve, device, w_um, l_um, vgs_v, m), self.sigma_vt(device, w_um, l_um, m))
 
+    def on_resistance(self, device, corner, l_um, w_um, vgs_v, fingers=1, m=1, vsb_v=0.0):
+        """The resistance of a switch in deep triode, from the lowest characterised Vds."""
+        vds = self.grid(device, corner)[2][0]
+        point = self.point(device, corner, l_um, w_um, vds, vgs_v=vgs_v, fingers=fingers, m=m, vsb_v=vsb_v)
+        return vds / point.id_a
+
     def size(self, device, corner, l_um, id_a, gm_id, vds_v, finger_um, vsb_v=0.0):
         """The width that carries id_a at the given gm/Id, in fingers of about finger_um."""
         curve = self.curve(device, corner, l_um, vds_v, finger_um)
@@ -535,12 +555,12 @@ def fit_errors(model, rows, body_rows=(), bounds=BOUNDS):
     for row in body_rows:
         if not body_held_out(row):
             continue
-        curve = model.curve(row["device"], row["corner"], row["l_um"], mos.BODY_VDS_V, row["w_um"])
+        curve = model.curve(row["device"], row["corner"], row["l_um"], row["vds_v"], row["w_um"])
         error = 1e3 * (float(curve.body_shift(row["vsb_v"], row["density_ua_um"])) - row["dvgs_v"])
         key = (row["device"], row["corner"], "body_mv")
         if key not in worst_seen or abs(error) > abs(worst_seen[key][0]):
-            worst_seen[key] = (error, f"l {row['l_um']:g} um, w {row['w_um']:g} um, vsb {row['vsb_v']:g} V, "
-                                      f"{row['density_ua_um']:g} uA/um")
+            worst_seen[key] = (error, f"l {row['l_um']:g} um, w {row['w_um']:g} um, vds {row['vds_v']:g} V, "
+                                      f"vsb {row['vsb_v']:g} V, {row['density_ua_um']:g} uA/um")
     for row in rows:
         if not held_out(row) or row["id_ua_um"] < FLOOR_UA_UM:
             continue

@@ -312,6 +312,8 @@ def main(argv=None):
     try:
         if args.workers < 1:
             raise DevicesError("--workers must be at least 1")
+        if not COMPARATOR.is_file():
+            raise DevicesError(f"{COMPARATOR}: no netlist of the comparator; run `make netlists` first")
         staged = work / "tables"
         if args.refit:
             texts = {}
@@ -404,7 +406,7 @@ def grid():
             "vgs_step": mos.VGS_STEP_V, "vgs_max": mos.VGS_MAX_V, "floor": device_model.FLOOR_UA_UM,
             "delta_l": mos.DELTA_L_UM, "rppd_widths": passives.RPPD_WIDTHS, "rppd_lengths": passives.RPPD_LENGTHS,
             "cmim_sides": passives.CMIM_SIDES, "temperatures": passives.TEMPERATURES, "vsb": mos.VSB_V,
-            "body_vds": mos.BODY_VDS_V, "body_held": device_model.BODY_HELD_V}
+            "body_held": device_model.BODY_HELD_V, "densities": mos.DENSITIES_UA_UM}
 
 
 FILTERS = {

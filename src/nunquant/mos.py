@@ -12,7 +12,8 @@ FINGER_TABLE = Path("design/devices/mos_fingers.csv")
 BODY_TABLE = Path("design/devices/mos_body.csv")
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 LENGTHS_UM = (0.13, 0.2, 0.3, 0.5, 1.0, 2.0)
-VDS_V = (0.1, 0.35, 0.6)
+# the lowest drain voltage stands for a switch in deep triode
+VDS_V = (0.02, 0.1, 0.35, 0.6)
 VGS_STEP_V = 0.025
 VGS_MAX_V = 1.2
 # finger widths; the threshold falls by about 10 mV for each doubling of the finger width
@@ -34,12 +35,11 @@ FINGER_COLUMNS = {
     "gg_ff_um": "number", "gd_ff_um": "number", "junction_ff_um": "number",
 }
 BODY_COLUMNS = {
-    "device": "text", "corner": "text", "l_um": "number", "w_um": "number", "vsb_v": "number",
+    "device": "text", "corner": "text", "l_um": "number", "w_um": "number", "vds_v": "number", "vsb_v": "number",
     "density_ua_um": "number", "dvgs_v": "number",
 }
-# the body shift is read at these current densities, from a finer sweep at one Vds
-VSB_V = (0.15, 0.3, 0.45, 0.6)
-BODY_VDS_V = 0.35
+# the body shift is read at these current densities, from a finer sweep at each Vds
+VSB_V = (0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
 BODY_STEP_V = 0.002
 DENSITIES_UA_UM = (0.01, 0.1, 1.0, 10.0)
 # a second finger shares its overlap edge and every pair of fingers a drain; both are bias independent
@@ -69,7 +69,6 @@ def deck(kind, length_um, width_um):
     """Vgs swept at each Vds for the device and a copy DELTA_L_UM longer; magnitudes for the pmos."""
     sign = 1 if kind == "nmos" else -1
     name = DEVICES[kind]
-    step = VDS_V[1] - VDS_V[0]
     saved = vectors("xm", kind) + [f"@n.xl.n{name}[ids]"]
     return "\n".join([
         f"* {name} at w = {width_um:g} um, l = {length_um:g} um, vgs swept at vds " + ", ".join(f"{vds:g}" for vds in VDS_V) + " V",
@@ -79,8 +78,12 @@ def deck(kind, length_um, width_um):
         f"xl d g 0 0 {name} w={width_um:g}u l={length_um + DELTA_L_UM:g}u ng=1",
         ".control",
         "save " + " ".join(saved),
-        f"dc vg 0 {sign * VGS_MAX_V:g} {sign * VGS_STEP_V:g} vd {sign * VDS_V[0]:g} {sign * VDS_V[-1]:g} {sign * step:g}",
+        "set appendwrite",
+        "foreach drain " + " ".join(f"{sign * vds:g}" for vds in VDS_V),
+        "alter vd dc=$drain",
+        f"dc vg 0 {sign * VGS_MAX_V:g} {sign * VGS_STEP_V:g}",
         "wrdata sweep.txt " + " ".join(saved),
+        "end",
         ".endc",
         ".end",
     ]) + "\n"
@@ -142,8 +145,10 @@ def simulate(text, corner, folder, output):
     folder.mkdir(parents=True, exist_ok=True)
     source = folder / output.replace(".txt", ".sp")
     source.write_text(text)
-    spice.run_deck(source, [], corner, folder)
     path = folder / output
+    # the decks append to their output, so an earlier run's file must go first
+    path.unlink(missing_ok=True)
+    spice.run_deck(source, [], corner, folder)
     if not path.is_file():
         raise MosError(f"{folder}: ngspice wrote no {output}")
     return path.read_text(), path
@@ -163,7 +168,6 @@ def finger_deck(kind, length_um, width_um):
     for instance in ("x1", "x2"):
         device = f"@n.{instance}.n{name}"
         saved += [f"{device}[{quantity}]" for quantity in ("cgg", "cgsol", "cgdol", "cgd", "cdd", "cjd")]
-    step = VDS_V[1] - VDS_V[0]
     return "\n".join([
         f"* {name} at w = {width_um:g} um, l = {length_um:g} um, one finger and two",
         "vd d 0 0",
@@ -172,8 +176,12 @@ def finger_deck(kind, length_um, width_um):
         f"x2 d g 0 0 {name} w={2 * width_um:g}u l={length_um:g}u ng=2",
         ".control",
         "save " + " ".join(saved),
-        f"dc vd {sign * VDS_V[0]:g} {sign * VDS_V[-1]:g} {sign * step:g}",
+        "set appendwrite",
+        "foreach drain " + " ".join(f"{sign * vds:g}" for vds in VDS_V),
+        "alter vd dc=$drain",
+        "op",
         "wrdata fingers.txt " + " ".join(saved),
+        "end",
         ".endc",
         ".end",
     ]) + "\n"
@@ -201,20 +209,24 @@ def run_fingers(kind, corner, length_um, width_um, work):
 
 
 def body_deck(kind, length_um, width_um):
-    """Vgs swept at each source-bulk voltage from zero, at one Vds; the current of each point."""
+    """Vgs swept at each source-bulk voltage from zero and at each Vds; the current of each point."""
     sign = 1 if kind == "nmos" else -1
     name = DEVICES[kind]
     step = VSB_V[1] - VSB_V[0]
     return "\n".join([
         f"* {name} at w = {width_um:g} um, l = {length_um:g} um, vgs swept at vsb 0 to {VSB_V[-1]:g} V",
-        f"vd d 0 {sign * BODY_VDS_V:g}",
+        "vd d 0 0",
         "vg g 0 0",
         "vb b 0 0",
         f"xm d g 0 b {name} w={width_um:g}u l={length_um:g}u ng=1",
         ".control",
         f"save @n.xm.n{name}[ids]",
+        "set appendwrite",
+        "foreach drain " + " ".join(f"{sign * vds:g}" for vds in VDS_V),
+        "alter vd dc=$drain",
         f"dc vg 0 {sign * VGS_MAX_V:g} {sign * BODY_STEP_V:g} vb 0 {-sign * VSB_V[-1]:g} {-sign * step:g}",
         f"wrdata body.txt @n.xm.n{name}[ids]",
+        "end",
         ".endc",
         ".end",
     ]) + "\n"
@@ -231,20 +243,25 @@ def vgs_at(vgs, currents, target):
 
 def body_rows(kind, corner, length_um, width_um, text, where):
     count = round(VGS_MAX_V / BODY_STEP_V) + 1
-    values = [abs(current) for current, in wrdata(text, where, 1, count * (len(VSB_V) + 1))]
+    sweeps_per_drain = len(VSB_V) + 1
+    values = [abs(current) for current, in wrdata(text, where, 1, count * sweeps_per_drain * len(VDS_V))]
     vgs = [index * BODY_STEP_V for index in range(count)]
-    sweeps = [values[index * count:(index + 1) * count] for index in range(len(VSB_V) + 1)]
+    sweeps = [values[index * count:(index + 1) * count] for index in range(sweeps_per_drain * len(VDS_V))]
     rows = []
-    for density in DENSITIES_UA_UM:
-        target = 1e-6 * density * width_um
-        reached = [vgs_at(vgs, currents, target) for currents in sweeps]
-        if any(value is None for value in reached):
-            continue
-        rows += [{"device": kind, "corner": corner, "l_um": length_um, "w_um": width_um, "vsb_v": vsb,
-                  "density_ua_um": density, "dvgs_v": value - reached[0]}
-                 for vsb, value in zip(VSB_V, reached[1:])]
-    if not rows:
-        raise MosError(f"{where}: no density of {DENSITIES_UA_UM} uA/um is reached at every vsb")
+    for number, vds in enumerate(VDS_V):
+        found = []
+        for density in DENSITIES_UA_UM:
+            target = 1e-6 * density * width_um
+            reached = [vgs_at(vgs, currents, target)
+                       for currents in sweeps[number * sweeps_per_drain:(number + 1) * sweeps_per_drain]]
+            if any(value is None for value in reached):
+                continue
+            found += [{"device": kind, "corner": corner, "l_um": length_um, "w_um": width_um, "vds_v": vds,
+                       "vsb_v": vsb, "density_ua_um": density, "dvgs_v": value - reached[0]}
+                      for vsb, value in zip(VSB_V, reached[1:])]
+        if not found:
+            raise MosError(f"{where}: no density of {DENSITIES_UA_UM} uA/um is reached at every vsb at vds {vds:g} V")
+        rows += found
     return rows
 
 

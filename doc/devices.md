@@ -12,7 +12,7 @@ Each MOS device is a single finger with its source and bulk grounded (magnitudes
 | corners | tt, ss_cold, ff_hot, ss_hot |
 | channel length | 0.13, 0.2, 0.3, 0.5, 1.0, 2.0 um |
 | finger width | 0.4, 2.0, 10.0 um |
-| Vds | 0.1, 0.35, 0.6 V |
+| Vds | 0.02, 0.1, 0.35, 0.6 V |
 | rppd width and length | 0.5, 1.0, 2.0, 4.0 um by 2.0, 5.0, 10.0, 20.0 um |
 | cap_cmim sides | 2.0, 5.0, 10.0, 20.0 um, every pair |
 | rppd and cap_cmim temperature | -40.0, 27.0, 125.0 C at the typ, wcs and bcs sections |
@@ -23,17 +23,17 @@ ss_hot is characterised beside the specification's corners because a latch whose
 |---|---|---|
 | mos_nmos.csv, mos_pmos.csv | device, corner, length, finger width, Vds and Vgs | current per width, gm/Id, gds/Id, Vth, Vdsat, Cgg, Cgd and Cdd per width (overlap and junction included), fT, d ln Id / dL |
 | mos_fingers.csv | device, corner, length, finger width and Vds | the gate capacitance that each further finger shares, and the drain junction that each pair of fingers shares, per um |
-| mos_body.csv | device, corner, length, finger width, source-bulk voltage and current density | the rise of Vgs at that current against a source on the bulk, at Vds 0.35 V |
+| mos_body.csv | device, corner, length, finger width, Vds, source-bulk voltage and current density | the rise of Vgs at that current against a source on the bulk |
 | rppd.csv | section, temperature, width and length | resistance |
 | cmim.csv | section, temperature, width and length | capacitance |
 
 ## MOS model
 
-Each device, corner, length, finger width and Vds has one curve in Vgs. The current follows the charge-based EKV form: the normalised source and drain charges q of 2q + ln q = (Vgs - Vt0)/(n UT) and ((Vgs - Vt0)/n - Vds)/UT give Id/W = I0 (qs^2 + qs - qd^2 - qd) / (1 + theta qs + theta2 qs^2), with a slope factor n = n0 + n1 qs/(1 + qs). gm/Id is the derivative of its logarithm. Vdsat is UT (c0 + c1 qs)/(1 + c2 qs), in the sense of the kit's vdss. Each capacitance is a linear sum of a constant, the charge-sheet partitions of Cgs and Cgd, 1/(1 + qs) and UT qs, with a threshold and slope of its own. The current is fitted on its logarithm and on gm/Id together, and points below 0.0001 uA/um, where leakage takes over, are left out.
+Each device, corner, length, finger width and Vds has one curve in Vgs. The current follows the charge-based EKV form: the normalised source and drain charges q of 2q + ln q = (Vgs - Vt0)/(n UT) and ((Vgs - Vt0)/n - Vds)/UT give Id/W = I0 (qs^2 + qs - qd^2 - qd) / (1 + theta qs + theta2 qs^2), with a slope factor n that moves away from its weak-inversion value n0 as a quadratic in qs/(1 + qs). gm/Id is the derivative of its logarithm. Vdsat is UT (c0 + c1 qs)/(1 + c2 qs), in the sense of the kit's vdss. Each capacitance is a linear sum of a constant, the charge-sheet partitions of Cgs and Cgd, 1/(1 + qs) and UT qs, with a threshold and slope of its own. The current is fitted on its logarithm and on gm/Id together, and points below 0.0001 uA/um, where leakage takes over, are left out.
 
-The model answers at a characterised length. Between finger widths it interpolates in the logarithm of the width, and between drain voltages linearly, the current in its logarithm. It answers the current, gm/Id, Vgs for a current, the width for a current at a given gm/Id, Vdsat, Cgg, Cgd and Cdd of a device of several fingers, fT and the sigma of Vgs, and it refuses a length off the grid, a finger width, Vds or current density outside the characterised range. gds/Id and Vth stay in the tables, and the model does not answer them.
+The model answers at a characterised length. Between finger widths it interpolates in the logarithm of the width, and between drain voltages linearly, the current in its logarithm. It answers the current, gm/Id, Vgs for a current, the width for a current at a given gm/Id, Vdsat, Cgg, Cgd and Cdd of a device of several fingers, fT, the sigma of Vgs and the on-resistance of a switch, taken at the lowest Vds, and it refuses a length off the grid, a finger width, Vds or current density outside the characterised range. gds/Id and Vth stay in the tables, and the model does not answer them.
 
-A source above the bulk raises Vgs at a given current by gamma (sqrt(phi + Vsb) - sqrt(phi)), with gamma a cubic in the decimal logarithm of the current density, because the shift grows in strong inversion. The model takes every other figure at the same current as without the shift, and refuses Vsb outside 0 V to 0.6 V. The body fit leaves out the shifts at 0.15 V and 0.45 V and is measured on them.
+A source above the bulk raises Vgs at a given current by gamma (sqrt(phi + Vsb) - sqrt(phi)), with gamma a cubic in the decimal logarithm of the current density, because the shift grows in strong inversion, and held at its end values outside the densities that the shifts were read at (0.01, 0.1, 1.0, 10.0 uA/um, where reached at every Vsb). The model takes every other figure at the same current as without the shift, and refuses Vsb outside 0 V to 0.9 V. The body fit leaves out the shifts at 0.15 V and 0.45 V and 0.75 V and is measured on them.
 
 A device of ng fingers has less overlap capacitance than ng single fingers, and every pair of fingers shares a drain. Both savings are independent of the bias, so the model takes them from mos_fingers.csv: Cgg and Cgd lose the shared edge once for each further finger, and Cdd loses in addition the shared junction once for each pair of fingers.
 
@@ -43,14 +43,14 @@ Every other Vgs point of each sweep was held back from the fit. The table gives 
 
 | device | corner | Id (10 %) | gm/Id (5 %) | Vdsat (10 %) | Cgg (10 %) | Cgd (10 %) | Cdd (10 %) | fT (10 %) | sigma from length (1 mV) | body shift (3 mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nmos | tt | -3.6 | -3.5 | +6.5 | +1.1 | -6.5 | -5.1 | +5.2 | -0.54 | -0.23 |
-| nmos | ss_cold | +6.0 | +3.6 | +7.5 | -1.1 | -7.9 | -6.4 | -5.2 | -0.16 | -0.09 |
-| nmos | ff_hot | +3.0 | -3.3 | +5.0 | +0.7 | -2.1 | -1.9 | +4.6 | -0.41 | -0.75 |
-| nmos | ss_hot | -3.9 | +3.4 | +5.6 | +0.8 | -2.6 | -2.1 | +4.5 | -0.21 | +0.45 |
-| pmos | tt | -3.7 | +2.6 | +2.9 | -1.0 | -6.8 | -5.0 | +3.0 | -0.53 | -0.28 |
-| pmos | ss_cold | +3.1 | +2.7 | +3.0 | -0.9 | -9.0 | -6.0 | -3.7 | -0.33 | -0.12 |
-| pmos | ff_hot | -2.2 | -2.6 | +2.3 | +0.9 | -6.4 | -4.9 | +3.0 | -0.29 | -0.93 |
-| pmos | ss_hot | +2.5 | +2.7 | +2.4 | -2.1 | -4.4 | -3.5 | +3.1 | -0.21 | -0.47 |
+| nmos | tt | +3.2 | +2.7 | +5.6 | +1.1 | -6.5 | -5.1 | -3.4 | -0.55 | +0.40 |
+| nmos | ss_cold | +3.6 | +3.2 | +6.2 | -1.1 | -7.9 | -6.4 | +3.6 | -0.16 | -0.16 |
+| nmos | ff_hot | -1.9 | +2.8 | +4.6 | +0.7 | -2.1 | -1.9 | +2.7 | -0.44 | -1.01 |
+| nmos | ss_hot | -2.8 | +3.1 | +4.7 | +0.8 | -2.6 | -2.1 | +2.9 | -0.21 | +0.72 |
+| pmos | tt | -1.4 | +2.2 | +2.9 | -1.0 | -6.8 | -5.0 | +2.0 | -0.55 | -0.41 |
+| pmos | ss_cold | +1.6 | +2.5 | +3.3 | -0.9 | -9.0 | -6.0 | +2.4 | -0.33 | -0.41 |
+| pmos | ff_hot | -1.1 | +1.7 | +2.0 | +0.9 | -6.4 | -4.9 | -1.6 | -0.30 | -1.27 |
+| pmos | ss_hot | +1.8 | +2.2 | +2.2 | -2.1 | -4.4 | -3.5 | +2.7 | -0.21 | -0.67 |
 
 An error past its bound stops the command before it writes anything.
 
@@ -71,9 +71,9 @@ The comparator's input device m1a (48.0 um / 1.0 um in 8 fingers) at 5.0 uA and 
 
 | quantity | model | ngspice | bound |
 |---|---|---|---|
-| Vgs | 284.1 mV | 285.4 mV | 10 mV |
-| gm | 180.5 uS | 181.2 uS | 10 % |
-| Cgg | 143.0 fF | 139.4 fF | 10 % |
+| Vgs | 284.0 mV | 285.4 mV | 10 mV |
+| gm | 181.1 uS | 181.2 uS | 10 % |
+| Cgg | 142.8 fF | 139.4 fF | 10 % |
 
 ## rppd and cap_cmim
 
@@ -95,5 +95,5 @@ The rppd resistance is sheet l/(w + dw) (1 + tc1 dT + tc2 dT^2) + end/w (1 + tc_
 
 ## Run
 
-The sweep that wrote the tables took 3 one-core minutes of ngspice, rounded up, and the whole command 5, most of it in the fit and the mismatch samples. The time depends on the machine.
+The sweep that wrote the tables took 4 one-core minutes of ngspice, rounded up, and the whole command 9, most of it in the fit and the mismatch samples. The time depends on the machine.
 One ngspice run has one thread and its own folder under build/devices/.

@@ -7,13 +7,13 @@ Each line gives a figure predicted from the fitted device model beside the same 
 
 | figure | corner | model | bench | difference | bench command |
 |---|---|---|---|---|---|
-| m1a Vgs at 5 uA, pair at 0.425 V | ss_cold | 298.1 mV | 293.8 mV | +1.4 % | `nunquant sim benches/comparator_op.sp --corner ss_cold --param tap=1 --param vcm=0.6` |
-| tail mta, Vds above Vdsat at 10 uA | ss_cold | 10.1 mV | 23.4 mV | -10.1 % | `nunquant sim benches/comparator_op.sp --corner ss_cold --param tap=1 --param vcm=0.6` |
-| preamplifier gain, gm of m1a over gm of mlp | tt | 0.90 | 0.85 | +5.2 % | `nunquant sim benches/comparator_preamp_ac.sp --corner tt --param tap=8` |
+| m1a Vgs at 5 uA, pair at 0.425 V | ss_cold | 297.8 mV | 293.8 mV | +1.3 % | `nunquant sim benches/comparator_op.sp --corner ss_cold --param tap=1 --param vcm=0.6` |
+| tail mta, Vds above Vdsat at 10 uA | ss_cold | 10.5 mV | 23.4 mV | -9.8 % | `nunquant sim benches/comparator_op.sp --corner ss_cold --param tap=1 --param vcm=0.6` |
+| preamplifier gain, gm of m1a over gm of mlp | tt | 0.91 | 0.85 | +6.1 % | `nunquant sim benches/comparator_preamp_ac.sp --corner tt --param tap=8` |
 | capacitance of on | tt | 92.9 fF | 88.3 fF | +5.3 % | `nunquant sim benches/comparator_preamp_node.sp --corner tt --param tap=8` |
-| pole of on, gm of mlp over its capacitance | tt | 268 MHz | 306 MHz | -12.2 % | `nunquant sim benches/comparator_preamp_node.sp --corner tt --param tap=8` |
-| preamplifier time constant, 63 % of a 5 mV step | tt | 593 ps | 692 ps | -14.3 % | `nunquant sim benches/comparator_preamp_step.sp --corner tt --param tap=8` |
-| preamplifier bandwidth, the same pole | tt | 268 MHz | 419 MHz | -35.9 %, miss | `nunquant sim benches/comparator_preamp_ac.sp --corner tt --param tap=8` |
+| pole of on, gm of mlp over its capacitance | tt | 268 MHz | 306 MHz | -12.4 % | `nunquant sim benches/comparator_preamp_node.sp --corner tt --param tap=8` |
+| preamplifier time constant, 63 % of a 5 mV step | tt | 594 ps | 692 ps | -14.1 % | `nunquant sim benches/comparator_preamp_step.sp --corner tt --param tap=8` |
+| preamplifier bandwidth, the same pole | tt | 268 MHz | 419 MHz | -36.1 %, miss | `nunquant sim benches/comparator_preamp_ac.sp --corner tt --param tap=8` |
 
 The model solves the preamplifier as the comparator document does by hand: the load diode (mlp) at 10 uA, the input device (m1a) at 5 uA with its drain on the load's gate and its source a Vgs below the pair level, lifted above the bulk by that much, and the tail (mta) at 10 uA with that source as its Vds. The bench's tail carries less than 10 uA where its Vds is small, which the hand calculation does not see. The capacitance of on adds the drains of m1a and m2b, the load's gate and drain and the gate of the latch input mi2, which is off in reset and is taken at the least current density that the model was fitted to. benches/comparator_preamp_node.sp measures it as the admittance of on at 100 MHz with every input held, and benches/comparator_preamp_step.sp times the output's response to a 5 mV step of vip - vin.
 
