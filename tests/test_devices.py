@@ -159,7 +159,7 @@ def test_slowest_corner_of_the_model(model):
 
 @pytest.mark.parametrize("arguments, message", [
     ({"l_um": 0.15}, "not a characterised length"),
-    ({"vds_v": 0.7}, "outside the characterised"),
+    ({"vds_v": 1.3}, "outside the characterised"),
     ({"w_um": 0.2}, "finger of 0.2 um"),
     ({"id_a": 1.0}, "outside the fitted"),
     ({"vsb_v": 0.95}, "vsb = 0.95 V"),

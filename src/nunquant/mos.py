@@ -13,7 +13,7 @@ BODY_TABLE = Path("design/devices/mos_body.csv")
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 LENGTHS_UM = (0.13, 0.2, 0.3, 0.5, 1.0, 2.0)
 # the lowest drain voltage stands for a switch in deep triode
-VDS_V = (0.02, 0.1, 0.35, 0.6)
+VDS_V = (0.02, 0.1, 0.35, 0.6, 1.2)
 VGS_STEP_V = 0.025
 VGS_MAX_V = 1.2
 # finger widths; the threshold falls by about 10 mV for each doubling of the finger width
