@@ -21,7 +21,7 @@ The machine's `signoff` command is a tool that this project needs; it is not par
 |---|---|
 | `nunquant loop` | solves k0 to k4 and a at ELD 0, 0.5 and 1.5 by impulse-response matching, compares them with the paper's table, runs the behavioural study and writes design/loop.toml and doc/loop.md |
 | `nunquant budget` | splits the 1.5-cycle loop delay into delay lines, the 3 dB SQNR loss into shares checked against the behavioural model with each error injected, and runs the comparator's hold, noise and trnoise decks; writes design/budget.toml and doc/budget.md in about 3 minutes on 6 cores |
-| `nunquant devices` | characterises sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim with ngspice into the tables under design/devices/, fits the equation model (design/devices/model.toml), checks it against ngspice and against the comparator's benches, and writes doc/devices.md and doc/predicted_measured.md, in about 7 one-core minutes; `--refit` fits the committed tables again without a sweep |
+| `nunquant devices` | characterises sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim with ngspice into the tables under design/devices/, fits the equation model (design/devices/model.toml), checks it against ngspice and against the comparator's benches, and writes doc/devices.md and doc/predicted_measured.md, in about 10 one-core minutes; `--refit` fits the committed tables again without a sweep |
 | `nunquant draw` | writes the xschem schematic and symbol of each drawn cell from design/sizing.json; bad sizing input is refused before anything is written |
 | `nunquant sim DECK` | runs a bench deck on the schematic netlist (or `--netlist`) at the specification's corners or those of `--corners-file`, for every combination of `--param` values |
 | `nunquant headroom` | Vds above Vdsat of each static current source in the comparator's signal path at taps 1, 8 and 15, input common modes 0.57 to 0.63 V and every corner; a margin under 100 mV fails |
