@@ -319,3 +319,13 @@ def test_body_rows_read_the_shift_of_an_exponential_device():
     assert {row["density_ua_um"] for row in rows if row["vds_v"] == 0.6} == {0.01, 0.1}
     with pytest.raises(mos.MosError, match="no density"):
         mos.body_rows("nmos", "tt", 1.0, 2.0, body_text(1e-9), "body.txt")
+
+
+def test_spot_check_bounds_just_past_and_inside():
+    measured = {"vgs_v": 0.300, "gm_s": 100e-6, "cgg_f": 100e-15}
+    inside = devices.judged({"vgs_v": 0.3099, "gm_s": 109.9e-6, "cgg_f": 90.1e-15}, measured)
+    past = devices.judged({"vgs_v": 0.2899, "gm_s": 110.1e-6, "cgg_f": 89.9e-15}, measured)
+    assert all(row["passes"] for row in inside)
+    assert not any(row["passes"] for row in past)
+    assert devices.sigma_agrees(1.249, 1.0) and devices.sigma_agrees(0.751, 1.0)
+    assert not devices.sigma_agrees(1.251, 1.0) and not devices.sigma_agrees(0.749, 1.0)

@@ -130,10 +130,13 @@ def model_point(model, spec):
 
 
 def spot_check(model, work, spec=SPOT, tolerance=SPOT_TOLERANCE):
-    """Rows of quantity, model, ngspice, error and whether it is inside its tolerance (volts absolute, else relative)."""
     measured = operating_point(spec, Path(work) / "spot")
     point = model_point(model, spec)
-    predicted = {"vgs_v": point.vgs_v, "gm_s": point.gm_s, "cgg_f": point.cgg_f}
+    return judged({"vgs_v": point.vgs_v, "gm_s": point.gm_s, "cgg_f": point.cgg_f}, measured, tolerance)
+
+
+def judged(predicted, measured, tolerance=SPOT_TOLERANCE):
+    """Rows of quantity, model, ngspice, error and whether it is inside its tolerance (volts absolute, else relative)."""
     rows = []
     for name, bound in tolerance.items():
         if name == "vgs_v":
@@ -155,8 +158,11 @@ def sigma_check(model, work, workers=4, spec=SIGMA, seeds=SIGMA_SEEDS):
     point = model_point(model, spec)
     measured = statistics.stdev(values)
     return {"samples": len(values), "measured_v": measured, "model_v": point.sigma_vgs_v,
-            "pelgrom_v": point.sigma_vt_v, "ratio": point.sigma_vgs_v / measured,
-            "passes": abs(point.sigma_vgs_v / measured - 1) <= SIGMA_TOLERANCE}
+            "pelgrom_v": point.sigma_vt_v, "passes": sigma_agrees(point.sigma_vgs_v, measured)}
+
+
+def sigma_agrees(model_v, measured_v):
+    return abs(model_v / measured_v - 1) <= SIGMA_TOLERANCE
 
 
 # the comparator's hand sizing against its benches
@@ -182,7 +188,7 @@ class Line:
 
 
 def within(vds, model, device, corner):
-    """Vds inside the characterised range, and a note when it had to be moved there."""
+    """Vds moved inside the characterised range."""
     low, high = model.grid(device, corner)[2][0], model.grid(device, corner)[2][-1]
     return min(max(vds, low), high)
 
