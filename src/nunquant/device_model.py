@@ -253,7 +253,7 @@ def fit_body(rows):
     return rounded([*solution.x, *decades])
 
 
-def fit_curve(rows, temp_c, fingers, body=(1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)):
+def fit_curve(rows, temp_c, fingers, body):
     """The curve of one device, corner, length, width and drain voltage from the points that the fit may use."""
     first = rows[0]
     used = [row for row in rows if row["id_ua_um"] >= FLOOR_UA_UM and not held_out(row)]
@@ -323,10 +323,7 @@ def group(rows):
 
 def fit(rows, finger_rows, body_rows, corners):
     """Curves of every device, corner, length, width and drain voltage; corners maps names to temperatures."""
-    shifts = {}
-    for row in body_rows:
-        shifts.setdefault((row["device"], row["corner"], row["l_um"], row["w_um"], row["vds_v"]), []).append(row)
-    body = {key: fit_body(members) for key, members in shifts.items()}
+    body = {key: fit_body(members) for key, members in group(body_rows).items()}
     fingers = {}
     for row in finger_rows:
         key = (row["device"], row["corner"], row["l_um"], row["w_um"], row["vds_v"])
