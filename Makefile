@@ -2,9 +2,11 @@ export PDK := ihp-sg13g2
 PYTHON := .venv/bin/python
 CELLS := comparator comparator_averaging
 
-.PHONY: all venv loop budget devices schematics netlists layouts signoff test pending study clean
+.PHONY: all venv loop budget devices size schematics netlists layouts signoff test pending study ladder clean
 
-all: loop netlists budget devices layouts signoff
+# the sizing step rewrites design/sizing.json, so the views and sign-off follow it in a second pass
+all: loop netlists budget devices size
+	$(MAKE) netlists layouts signoff
 
 # coefficients and the behavioural study, from the table cut out of the paper
 loop: venv design/loop.toml
@@ -23,6 +25,16 @@ devices: venv netlists design/devices/model.toml
 
 design/devices/model.toml doc/devices.md doc/predicted_measured.md &: signoff/backend.limits.toml design/crossings.toml design/sizing.json build/netlist/comparator.spice benches/comparator_op.sp benches/comparator_preamp_ac.sp benches/comparator_preamp_node.sp benches/comparator_preamp_step.sp src/nunquant/mos.py src/nunquant/passives.py src/nunquant/device_model.py src/nunquant/devices.py src/nunquant/tables.py src/nunquant/mismatch.py src/nunquant/templates/devices.md.j2 src/nunquant/templates/predicted_measured.md.j2
 	$(PYTHON) -m nunquant devices
+
+# comparator_averaging and the ladder for least area over the equation model, verified in ngspice
+size: venv netlists doc/sizing.md
+
+doc/sizing.md design/size/trials.csv design/size/verified.csv &: design/devices/model.toml tests/cases/sizing_second_round.json signoff/backend.limits.toml design/crossings.toml benches/comparator_averaging_decision.sp benches/comparator_averaging_loop_step.sp benches/comparator_averaging_offset.sp benches/comparator_averaging_power.sp benches/comparator_averaging_noise.sp benches/comparator_averaging_settling.sp benches/ladder_dc.sp src/nunquant/size.py src/nunquant/sizing.py src/nunquant/ladder.py src/nunquant/templates/sizing.md.j2
+	$(PYTHON) -m nunquant size
+
+# hand and dc tap voltages of the ladder in design/sizing.json
+ladder: netlists
+	$(PYTHON) -m nunquant ladder
 
 venv: .venv/.done
 

@@ -196,3 +196,49 @@ The five findings below were raised against the rewritten comparator paragraphs 
      - The large-signal transconductances of the two paths at 30 mV are matched to about 5 %, from characterisation.
      - The offset bench with the ladder held on a mixed-polarity comparator; the equation model of the devices step.
      - Not applicable to comparator_averaging, which has one pair. The second round's complementary candidate matches its two paths within 2.3 % at tt, ss_cold, ff_hot, sf and fs and within 4.4 % at ff_cold on its schematic, but loses decisions and offset and was not chosen (comparator document, Redesign study). The equation model now exists (devices document), and no kept comparator has two pairs whose shift it would predict.
+
+Review of the current shares
+----------------------------
+
+The five findings below were raised against the current and area shares, the averaging comparator and the short form of quantizer_static after the second redesign round. The sizing step answers CR6, CR7 and CR10, and the quantizer's issue takes CR8 and CR9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 20 14
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - CR6
+     - serious
+     - Each tap sources (tap_j - vcm) / R into its two networks, so an undistorted 0.5 mA ladder puts threshold 1 5.56 mV off and takes the overdrive of clock_to_code at d1 and d15.
+     - The ladder is pre-distorted for the networks' static current, and every threshold stays within 3 mV of (k - 8) x 50 mV for the comparator and the ladder together.
+     - ``nunquant size`` writes the pre-distorted ladder into design/sizing.json and ``nunquant ladder`` runs it with fifteen comparator_averaging cells at tt, ss_cold and ff_hot and vcm 0.57, 0.6 and 0.63 V (sizing document, Chosen sizing or Outcome); tests/test_ladder.py holds a pre-distorted ladder within 3 mV in ngspice and keeps the undistorted 0.5 mA ladder (tests/cases/ladder_undistorted.spice) as a listed miss; quantizer_static and clock_to_code when the quantizer is built.
+     - Met on the ladder's DC run: every threshold within 0.1 mV at tt, ss_cold and ff_hot and every vcm (sizing document, Ladder). The quantizer is not built.
+   * - CR7
+     - serious
+     - Fifteen comparator_averaging cells at 152 uA draw 2.28 mA at ff_hot before the ladder, and the networks pass a further 54 uA to 89 uA from vrefp, against the 2.0 mA first line.
+     - The comparator's own current is a variable of the sizing step, bound to 120 uA at ff_hot, the networks' current from vrefp counts in the first line, and the shares are divided again before layout if no sizing meets offset_sigma within the bound.
+     - ``nunquant size``; the own row averaging_supply_current (at most 120 uA from the power bench); tests/test_size.py, which rejects the second round's cell against the first line, both with its measured 152 uA and on the model, and holds the drawn cell with its ladder to both bounds as a listed miss.
+     - Open, listed (nunquant:comparator:current_share). The sizing step's verified trial within the share misses offset_sigma at 8.7 mV to 8.9 mV, so comparator_averaging keeps 152 uA at ff_hot and the first line comes to about 2.5 mA (comparator document, Redesign study, Third round).
+   * - CR8
+     - serious
+     - A short form that reads a and b inside each comparator voids every threshold_error run under a layout fault.
+     - The short form reads only the quantizer's ports and the taps labelled in its top cell.
+     - quantizer_static and the faults comparator8_half_width and ladder_taps_shorted.
+     - Waiting for the quantizer.
+   * - CR9
+     - serious
+     - Faults that rerun the short form at every corner and vcm double its time.
+     - The clocked cycles run at vcm 0.6 V only, the DC part at all three.
+     - CI's printed times.
+     - Waiting for the quantizer.
+   * - CR10
+     - serious
+     - comparator_averaging decides slowest at ss_hot, which CI never ran, and the layout adds about 0.1 ns.
+     - The sizing step holds the decision rows at ss_hot as well as ss_cold, and the decision rows carry at = {temp = [-40, 125]}.
+     - ``nunquant size`` judges and verifies every trial at ss_hot; averaging_decision_time and decision_after_loop_step in signoff/backend.toml run at -40 C and 125 C at every corner, on the schematic until the layout exists.
+     - Covered on the schematic; the extracted cell waits for its layout.

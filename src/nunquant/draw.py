@@ -66,6 +66,31 @@ def load_sizing(path, cell):
     return sizes
 
 
+def sizing_text(data):
+    """The sizing file in its committed layout: one device to a line."""
+    lines = ["{"]
+    cells = list(data.items())
+    for index, (cell, entry) in enumerate(cells):
+        lines.append(f'  "{cell}": {{')
+        keys = list(entry.items())
+        for position, (key, value) in enumerate(keys):
+            end = "," if position < len(keys) - 1 else ""
+            if key == "devices":
+                lines.append('    "devices": {')
+                width = max(len(name) for name in value) + 3
+                items = list(value.items())
+                for number, (name, size) in enumerate(items):
+                    text = ", ".join(f'"{k}": {json.dumps(v)}' for k, v in size.items())
+                    lines.append(f'      {(chr(34) + name + chr(34) + ":").ljust(width)} {{{text}}}'
+                                 + ("," if number < len(items) - 1 else ""))
+                lines.append("    }" + end)
+            else:
+                lines.append(f'    "{key}": {json.dumps(value)}{end}')
+        lines.append("  }" + ("," if index < len(cells) - 1 else ""))
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
 def _number(value):
     return f"{value:g}"
 

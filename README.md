@@ -8,7 +8,7 @@ On a fresh machine of the project's kind, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | runs the loop step, builds the schematics and netlists from design/sizing.json, runs the budget and devices steps, builds the layouts and runs `signoff run signoff/backend.toml` |
+| `make` | runs the loop step, builds the schematics and netlists from design/sizing.json, runs the budget, devices and sizing steps, builds the schematics, netlists and layouts again from the sizing step's design/sizing.json and runs `signoff run signoff/backend.toml` |
 | `make test` | creates the virtual environment if needed and runs the tests (pytest) |
 
 `bash .ci/run` is what CI runs: it installs what it needs, builds from source, runs `make test` and `signoff run`, prints signoff/pending and the run times.
@@ -22,6 +22,8 @@ The machine's `signoff` command is a tool that this project needs; it is not par
 | `nunquant loop` | solves k0 to k4 and a at ELD 0, 0.5 and 1.5 by impulse-response matching, compares them with the paper's table, runs the behavioural study and writes design/loop.toml and doc/loop.md |
 | `nunquant budget` | splits the 1.5-cycle loop delay into delay lines, the 3 dB SQNR loss into shares checked against the behavioural model with each error injected, and runs the comparator's hold, noise and trnoise decks; writes design/budget.toml and doc/budget.md in about 3 minutes on 6 cores |
 | `nunquant devices` | characterises sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim with ngspice into the tables under design/devices/, fits the equation model (design/devices/model.toml), checks it against ngspice and against the comparator's benches, and writes doc/devices.md and doc/predicted_measured.md, in about 10 one-core minutes; `--refit` fits the committed tables again without a sweep |
+| `nunquant size` | sizes comparator_averaging and the pre-distorted ladder for least area with optuna (fixed seed and trial count) over the equation model, calibrated by ngspice runs of the calibration sizings; runs the best five trials through the rows' benches in ngspice and writes design/sizing.json only for a trial that meets every row there; writes design/size/ and doc/sizing.md with its plot; `--storage URL` shares the study between machines, `--calibrate` runs the calibration sizings again, `--verify 0` searches the model only and writes nothing; about 13 one-core minutes of search and 58 of verification, 26 minutes on 7 workers |
+| `nunquant ladder` | the ladder of design/sizing.json by hand and in ngspice (`.op` with fifteen comparator_averaging cells on its taps) at tt, ss_cold and ff_hot and vcm 0.57, 0.6 and 0.63 V |
 | `nunquant draw` | writes the xschem schematic and symbol of each drawn cell from design/sizing.json; bad sizing input is refused before anything is written |
 | `nunquant sim DECK` | runs a bench deck on the schematic netlist (or `--netlist`) at the specification's corners or those of `--corners-file`, for every combination of `--param` values |
 | `nunquant headroom` | Vds above Vdsat of each static current source in the comparator's signal path at taps 1, 8 and 15, input common modes 0.57 to 0.63 V and every corner; a margin under 100 mV fails |
@@ -29,7 +31,7 @@ The machine's `signoff` command is a tool that this project needs; it is not par
 | `nunquant benches` | writes the decks of comparator_averaging from the comparator's own decks |
 | `nunquant offset-budget` | the input-referred offset share of each comparator device's threshold mismatch, from the kit's Pelgrom coefficients and the offset bench |
 
-The layout generator runs as `python -m nunquant.layout.comparator` and writes build/gds/comparator.gds. The optimiser and views steps are not built yet (signoff/pending).
+The layout generator runs as `python -m nunquant.layout.comparator` and writes build/gds/comparator.gds. The views step is not built yet (signoff/pending).
 
 ## Tools
 
@@ -52,7 +54,7 @@ Keep the first line of constraints.txt, replace the rest with /tmp/pins, then ru
 | folder | contents |
 |---|---|
 | src/nunquant/ | the package: loop coefficients (loop), behavioural model (modulator), the loop step (loop_step), topology, draw (xschem views), layout generators, ngspice runner |
-| design/ | design/sizing.json, the generated loop coefficients (design/loop.toml) and budgets (design/budget.toml), the device tables and fitted model under design/devices/, and the generated xschem schematics and symbols |
+| design/ | design/sizing.json, the generated loop coefficients (design/loop.toml) and budgets (design/budget.toml), the device tables and fitted model under design/devices/, the sizing step's calibration, trials and verified figures under design/size/, and the generated xschem schematics and symbols |
 | benches/ | ngspice decks of the specification rows |
 | signoff/ | backend.toml, the copied limits file and pending |
 | doc/ | cell documents and the design review table |

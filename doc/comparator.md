@@ -178,10 +178,23 @@ The complementary candidate keeps two pairs but gives each a level that it can t
 The double-tail candidate reached its final sizes in steps, each judged by its offset sigma at tap 8, its slowest decisions at ss_cold and its supply current at tt. Those sizing runs were made on variants of the candidate netlist that are not kept, so their figures are not given here. A first sizing with 2 um / 0.13 um devices in the second stage had far more offset sigma than the row allows. The kit's mismatch model draws a length deviation of 2 nm for every device, which at 0.13 um channel length gives far more offset than the area suggests, so the second stage's devices sit at 0.2 um. Resistors of 7.5 kOhm instead of 10 kOhm shortened the settling of a and b enough to keep the decisions after a full-scale step inside the high phase at ss_cold. Output buffers after the SR latch added more delay than they saved, so the NAND latch drives q and qb itself. With the NAND latch alone, the decisions that end with q low took one gate longer than those that end with q high, and at ss_hot among the crossings they passed the end of the high phase, so kq and kqb were added. Smaller precharge devices and logic then brought the current down. Going further, to 10 um input devices, a 2 um tail switch and a 3 um second-stage tail (averaging_double_tail_small), met the current share at tt but left the offset sigma at the limit of the row. A pull-up of cs during the reset phase shortened the settling of a and b but raised the current markedly, and a second stage of two NOR gates, or a second-stage tail gated by fa and fb instead of the clock, saved current but lost every decision at ss_cold. Those variants were not pursued.
 
 Where the figures fall short:
-- The current share. comparator_averaging draws 121 uA from vdd at tt and 152 uA at ff_hot, against a share of 100 uA at every corner. Most of it is the precharge of fa, fb and cs and the current that flows through the second stage's tail while fa still holds op low. The smaller sizing (averaging_double_tail_small) meets the share at tt, but 120 further samples at tap 15 put its offset sigma at 8.5 mV, against 7.7 mV for the chosen sizing (`nunquant study averaging_double_tail averaging_double_tail_small --samples 120 --first-seed 41 --sample-tap 15`), so the offset row was given the priority.
+- The current share. comparator_averaging draws 121 uA from vdd at tt and 152 uA at ff_hot, against a share of 100 uA at every corner, since divided into 120 uA at ff_hot (Third round). Most of it is the precharge of fa, fb and cs and the current that flows through the second stage's tail while fa still holds op low. The smaller sizing (averaging_double_tail_small) meets the share at tt, but 120 further samples at tap 15 put its offset sigma at 8.5 mV, against 7.7 mV for the chosen sizing (`nunquant study averaging_double_tail averaging_double_tail_small --samples 120 --first-seed 41 --sample-tap 15`), so the offset row was given the priority.
 - The offset margin. Sign-off's 40 samples give 7.1 mV to 7.3 mV on the schematic, 9 % to 11 % inside the row, and the 120 further samples at tap 15 give 7.7 mV at tt and 6.7 mV at ss_cold.
 - The margin of the decision rows. The slowest case takes 0.66 ns at ss_cold on the schematic, and 0.73 ns at ss_hot among the crossings. The present comparator lost about 0.14 ns at ss_cold to its layout.
 - The input hold time. The dynamic first stage integrates its input for 0.15 ns to 0.18 ns after the sampling edge (Comparator with averaging network, What changes at the ports).
+
+### Third round
+
+The third round is the sizing step, `nunquant size` (sizing document). It searches the pair, the tail switch, the precharge devices, the second stage, the latch, the SR latch and the pull-downs of the losing output, the network resistance and the ladder current together with optuna over an equation model of the cell, and it runs the best five trials through the rows' benches in ngspice. The model is calibrated on ngspice runs of 23 sizings. Its current is bound to 120 uA at ff_hot, and the first line (fifteen cells, the ladder and the networks' current from vrefp) to 2.0 mA. It keeps margins of 15 % on the offset and on the decision at ss_cold and ss_hot, and 10 % on the noise.
+
+| search | trials verified | own current at ff_hot | first line at ff_hot | offset sigma, largest of taps 1, 8 and 15 | other rows |
+|---|---|---|---|---|---|
+| first, calibrated on the two hand sizings and 16 drawn ones | 5 | 102 uA to 117 uA | not computed | 8.9 mV to 9.9 mV | one trial missed decision_time (0.89 ns at ss_cold, 0.85 ns at ss_hot), three missed noise at ss_cold (3.3 mV to 3.7 mV) |
+| second, with the first search's five trials and their mismatch samples in the calibration | 5, nearest to feasible | 117 uA to 179 uA | 1.92 mA to 2.80 mA | 8.3 mV to 9.6 mV | met, except noise at ss_cold and ss_hot for the trial with 11.4 kOhm networks |
+
+The first search's model took the pair's offset from the kit's Pelgrom coefficients alone and put its trials at 6.8 mV to 7.0 mV. Their mismatch samples showed that the pair's offset power in the clocked first stage is about 2.2 times that figure, so the pair's area counts for more than the model allowed. With that factor in the calibration, the model finds no sizing that meets every row with its margins, and the second round's own sizing misses the offset margin in the model as well (8.0 mV against 6.8 mV). The trial of the second search that keeps the share (trial526: a pair of 21 um / 0.3 um, t2 of 2.25 um, a second stage and latch at 0.13 um, 8.3 kOhm networks, 117 uA at ff_hot and a first line of 1.92 mA) decides every case within 0.77 ns, but its offset sigma is 8.7 mV to 8.9 mV, 9 % to 11 % over the row. The trials that come closest on the offset (8.3 mV to 8.6 mV) draw 133 uA to 179 uA. The second round's sizing, with the larger pair area of 16 um / 0.5 um, keeps 7.1 mV to 7.3 mV at 152 uA.
+
+The offset and the current are tied through the pair. Halving by the network doubles the pair's offset at the input, and the clocked pair shows about 1.5 times its Pelgrom sigma, so 8 mV needs about 8 um2 of pair gate. That gate is precharged and discharged on fa, fb and cs in every cycle and loads the network's settling. A shorter pair of the same area lowers the capacitance, but the model and the samples agree that it then misses the offset. Within 120 uA at ff_hot the best verified offset is 8.7 mV, so the current share stays out of reach for this cell, and comparator_averaging keeps the second round's sizing. The sizing step writes the ladder for its networks at 75 uA, the largest current whose segments the rppd model covers, and that ladder holds every threshold within 0.2 mV in ngspice (sizing document, Ladder). The first line then comes to about 2.5 mA at ff_hot, 0.5 mA over its share, and the shares are divided again before the layout (nunquant:comparator:current_share).
 
 ## Layout
 
@@ -195,7 +208,7 @@ The long op and on wires through the pair rows cost 19 fF each and bring the pre
 
 `make` runs `signoff run signoff/backend.toml`, which checks DRC and LVS of build/gds/comparator.gds against the xschem netlist, extracts it and runs two benches on the extracted netlist. The comparator_offset bench runs at taps 1, 8 and 15 with 40 mismatch samples each at tt for offset_sigma, and without mismatch at every corner for offset_systematic. The comparator_decision bench runs the own row decision_time at every corner.
 
-comparator_averaging has no layout yet, so `signoff run` holds its rows to its schematic (the items ROW/schematic) and lists each row as pending until the layout exists. Its decks are written by `nunquant benches` from the comparator's own decks, with the instance line of the new cell and without the bias source, and a test holds the committed copies equal to what it writes. decision_after_loop_step runs benches/comparator_averaging_loop_step.sp at taps 1, 8 and 15, vcm 0.57 and 0.63 V and both directions. threshold_hold runs the offset bench with the ladder held (`ladder = 0.6`) at taps 1, 8 and 15 and vcm 0.57, 0.6 and 0.63 V, within 3 mV. averaging_decision_time and averaging_offset_sigma hold the new cell to decision_time and offset_sigma, with 40 mismatch samples at each of taps 1, 8 and 15 that draw resistor mismatch too. averaging_noise runs benches/comparator_averaging_noise.sp at every corner and holds the input-referred noise to the budget's share of 3.0 mV (budget document, Comparator noise). It is written for this cell alone, since the static case depends on its clocked first stage.
+comparator_averaging has no layout yet, so `signoff run` holds its rows to its schematic (the items ROW/schematic) and lists each row as pending until the layout exists. Its decks are written by `nunquant benches` from the comparator's own decks, with the instance line of the new cell and without the bias source, and a test holds the committed copies equal to what it writes. decision_after_loop_step runs benches/comparator_averaging_loop_step.sp at taps 1, 8 and 15, vcm 0.57 and 0.63 V and both directions, at -40 C and 125 C of every corner, because the cell decides slowest at ss_hot. threshold_hold runs the offset bench with the ladder held (`ladder = 0.6`) at taps 1, 8 and 15 and vcm 0.57, 0.6 and 0.63 V, within 3 mV. averaging_decision_time and averaging_offset_sigma hold the new cell to decision_time and offset_sigma, the first at both temperatures like decision_after_loop_step, the second with 40 mismatch samples at each of taps 1, 8 and 15 that draw resistor mismatch too. averaging_supply_current holds the current of benches/comparator_averaging_power.sp within 120 uA, the comparator's part of the first line of the current shares. averaging_noise runs benches/comparator_averaging_noise.sp at every corner and holds the input-referred noise to the budget's share of 3.0 mV (budget document, Comparator noise). It is written for this cell alone, since the static case depends on its clocked first stage.
 
 ## Offset bench
 
@@ -275,6 +288,6 @@ Among the corners outside CI (design/crossings.toml), all 84 decisions after a f
   | 0.5 mA | 5.1 mV | 9.1 mV | 10.2 mV (0.20 LSB) |
   | 1.0 mA | 2.6 mV | 4.7 mV | 5.2 mV (0.10 LSB) |
 
-  Without correction the ladder needs about 0.5 mA to keep the threshold error at 0.2 LSB of the 0.25 LSB threshold_error row. The static part can instead be taken out by pre-distorting the ladder's segments, because it depends neither on the input nor on the common mode, and a ladder of rppd scales with the network's resistors at every resistor corner. The ladder current counts in supply_current. The ladder is not built yet.
+  Without correction the ladder needs about 0.5 mA to keep the threshold error at 0.2 LSB of the 0.25 LSB threshold_error row. The static part can instead be taken out by pre-distorting the ladder's segments, because it depends neither on the input nor on the common mode, and a ladder of rppd scales with the network's resistors at every resistor corner. The ladder current counts in supply_current. The sizing step pre-distorts the ladder's segments for the networks at vcm 0.6 V (sizing document, Ladder).
 - **Clock and bias.** The cell needs only clk, makes its own inverted clock and draws no bias current.
-- **Current and area.** Fifteen cells draw 1.82 mA at tt and 2.28 mA at ff_hot, against 1.5 mA for the fifteen shares, and take about 5500 um2 of the 7500 um2 that the shares allow. With a ladder of 0.5 mA that leaves about 0.22 mA at ff_hot for the S/H, the clock buffer and the bias of the 3.0 mA supply_current row, so the ladder must be pre-distorted and run on less.
+- **Current and area.** Fifteen cells draw 1.82 mA at tt and 2.28 mA at ff_hot, and take about 5500 um2 of the 7500 um2 of the first line of the shares. The pre-distorted ladder runs 75 uA, and with the networks vrefp delivers about 0.2 mA at ff_hot, so the first line comes to about 2.5 mA against its 2.0 mA (Redesign study, Third round).
