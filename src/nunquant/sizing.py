@@ -381,10 +381,7 @@ class Judge:
 
     def _release(self, size, corner, current, vdd):
         """How far fa falls before da lets op go: da at the current that each side of t2 delivers."""
-        try:
-            point = self.point("nmos", corner, size, 0.35, id_a=current)
-        except SizingModelError:
-            raise
+        point = self.point("nmos", corner, size, 0.35, id_a=current)
         release = vdd - point.vgs_v
         if release <= 0.05:
             raise SizingModelError(f"da never holds op low against t2 at {corner}")

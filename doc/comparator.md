@@ -194,7 +194,7 @@ The third round is the sizing step, `nunquant size` (sizing document). It search
 
 The first search's model took the pair's offset from the kit's Pelgrom coefficients alone and put its trials at 6.8 mV to 7.0 mV. Their mismatch samples showed that the pair's offset power in the clocked first stage is about 2.2 times that figure, so the pair's area counts for more than the model allowed. With that factor in the calibration, the model finds no sizing that meets every row with its margins, and the second round's own sizing misses the offset margin in the model as well (8.0 mV against 6.8 mV). The trial of the second search that keeps the share (trial526: a pair of 21 um / 0.3 um, t2 of 2.25 um, a second stage and latch at 0.13 um, 8.3 kOhm networks, 117 uA at ff_hot and a first line of 1.92 mA) decides every case within 0.77 ns, but its offset sigma is 8.7 mV to 8.9 mV, 9 % to 11 % over the row. The trials that come closest on the offset (8.3 mV to 8.6 mV) draw 133 uA to 179 uA. The second round's sizing, with the larger pair area of 16 um / 0.5 um, keeps 7.1 mV to 7.3 mV at 152 uA.
 
-The offset and the current are tied through the pair. Halving by the network doubles the pair's offset at the input, and the clocked pair shows about 1.5 times its Pelgrom sigma, so 8 mV needs about 8 um2 of pair gate. That gate is precharged and discharged on fa, fb and cs in every cycle and loads the network's settling. A shorter pair of the same area lowers the capacitance, but the model and the samples agree that it then misses the offset. Within 120 uA at ff_hot the best verified offset is 8.7 mV, so the current share stays out of reach for this cell, and comparator_averaging keeps the second round's sizing. The sizing step writes the ladder for its networks at 75 uA, the largest current whose segments the rppd model covers, and that ladder holds every threshold within 0.2 mV in ngspice (sizing document, Ladder). The first line then comes to about 2.5 mA at ff_hot, 0.5 mA over its share, and the shares are divided again before the layout (nunquant:comparator:current_share).
+The offset and the current are tied through the pair. Halving by the network doubles the pair's offset at the input, and the calibration puts the clocked pair's mismatch at about 1.5 times its Pelgrom sigma. Every verified trial has a pair of 13.5 um to 21 um at 0.3 um (4 um2 to 6.3 um2 of gate), which the search preferred for its lower capacitance on fa, fb and cs and at a and b, and every one of them misses the offset by 4 % to 20 %. The second round's sizing has 8 um2 at 0.5 um and keeps 7.1 mV to 7.3 mV at 152 uA. Within 120 uA at ff_hot the best verified offset is 8.7 mV, so the current share stays out of reach for this cell, and comparator_averaging keeps the second round's sizing. The sizing step writes the ladder for its networks at 75 uA, the largest current whose segments the rppd model covers, and that ladder holds every threshold within 0.1 mV in ngspice (sizing document, Ladder). The first line then comes to about 2.5 mA at ff_hot, 0.5 mA over its share, and the shares are to be divided again before the layout (nunquant:comparator:current_share).
 
 ## Layout
 
