@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import nnls
 
-from nunquant import devices, draw, ladder, sizing, spice, topology
+from nunquant import devices, draw, ladder, mos, sizing, spice, study, topology
 
 COMMAND = "nunquant size"
 SIZING = Path("design/sizing.json")
@@ -231,18 +231,12 @@ def calibration_jobs(sampled=False):
 
 
 def run_job(job, cell, folder):
-    corner = spice_corners()[job.corner]
     try:
+        corner = mos.corner_set((job.corner,))[job.corner]
         figures, _ = spice.run_deck(job.deck, [cell], corner, Path(folder) / job.label(), dict(job.params), seed=job.seed)
-    except spice.SimulationError as error:
+    except (spice.SimulationError, mos.MosError) as error:
         raise SizeError(f"{job.deck} at {job.label()}: {error}")
     return figures
-
-
-def spice_corners():
-    found = dict(spice.corners("design/crossings.toml"))
-    found.update(spice.corners())
-    return found
 
 
 def _run_all(planned, workers):
@@ -775,19 +769,14 @@ SAMPLE_TAPS = (1, 8, 15)
 SAMPLES = 40
 
 
-def _grid(grid):
-    keys = list(grid)
-    return [tuple(zip(keys, values)) for values in product(*(grid[key] for key in keys))]
-
-
 def verification_jobs(samples=SAMPLES):
     """Every run that judges one sizing against the rows, at tt, ss_cold, ss_hot and ff_hot."""
     jobs = []
     for corner in sizing.CORNERS:
-        for case in _grid(VERIFY_DECISIONS):
+        for case in study.grid(VERIFY_DECISIONS):
             jobs.append(Job("decision", DECK["decision"], corner, case))
             jobs.append(Job("loop_step", DECK["loop_step"], corner, case))
-        for case in _grid(VERIFY_THRESHOLDS):
+        for case in study.grid(VERIFY_THRESHOLDS):
             jobs.append(Job("threshold", DECK["offset"], corner, case + (("ladder", 0.6),)))
         jobs.append(Job("noise", DECK["noise"], corner, (("tap", 8),)))
         jobs.append(Job("settling", DECK["settling"], corner, CALIBRATION_DECISIONS[0]))

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from scipy.optimize import brentq
 
-from nunquant import device_model, topology
+from nunquant import device_model, mos, study, topology
 
 BOLTZMANN = 1.380649e-23
 CLOCK_HZ = 500e6
@@ -15,9 +15,6 @@ STEP_TO_EDGE_S = 0.9e-9
 # largest step of a - b: tap 1 from +FS to 5 mV below threshold 1, and the loop's 250 mV step
 FULL_SCALE_STEP_V = (0.4 + 0.35 + 0.005) / 2
 LOOP_STEP_V = 0.25 / 2
-SUPPLY = {"tt": 1.2, "ss_cold": 1.14, "ss_hot": 1.14, "ff_hot": 1.26}
-TEMPERATURE = {"tt": 27.0, "ss_cold": -40.0, "ss_hot": 125.0, "ff_hot": 125.0}
-RESISTOR_SECTION = {"tt": "typ", "ss_cold": "wcs", "ss_hot": "wcs", "ff_hot": "bcs"}
 DECISION_CORNERS = ("ss_cold", "ss_hot")
 CURRENT_CORNERS = ("tt", "ff_hot")
 OFFSET_CORNERS = ("tt", "ss_cold")
@@ -42,10 +39,6 @@ RPPD_HEAD_UM = 0.86
 # rppd mismatch of the kit: relative sheet sigma times root area, and absolute width and length sigma
 RPPD_SHEET_MISMATCH = 0.015
 RPPD_EDGE_MISMATCH_UM = 0.01
-# layout area over the summed device footprints, the same factor as the redesign study's
-LAYOUT_FACTOR = 1.61
-DIFFUSION_UM = 0.6
-HEAD_UM = 1.2
 COMPARATORS = 15
 
 
@@ -111,23 +104,16 @@ class Figures:
         return COMPARATORS * self.cell_area_um2 + self.ladder_area_um2
 
 
-def footprint(size, kind):
-    """Device footprint in um2 before the layout factor."""
-    if kind == "rppd":
-        return size["segments"] * size["w"] * (size["l"] + HEAD_UM)
-    return size["w"] * (size["l"] + DIFFUSION_UM * (size["ng"] + 1) / size["ng"])
-
-
 def cell_area(sizes):
     kinds = {device.name: device.kind for device in topology.COMPARATOR_AVERAGING}
     missing = sorted(set(kinds) - set(sizes))
     if missing:
         raise SizingModelError(f"no sizes for {', '.join(missing)}")
-    return LAYOUT_FACTOR * sum(footprint(sizes[name], kinds[name]) for name in kinds)
+    return study.LAYOUT_FACTOR * sum(study.footprint(sizes[name], kinds[name]) for name in kinds)
 
 
 def ladder_area(segments):
-    return LAYOUT_FACTOR * sum(footprint(size, "rppd") for size in segments)
+    return study.LAYOUT_FACTOR * sum(study.footprint(size, "rppd") for size in segments)
 
 
 def residual(step_v, tau_network_s, window_s=0.0):
@@ -171,6 +157,10 @@ class Judge:
         self.rppd = devices.rppd
         self.calibration = calibration
         self._fitted = {}
+        try:
+            self.corners = mos.corner_set(CORNERS)
+        except (mos.MosError, mos.spice.SimulationError) as error:
+            raise SizingModelError(str(error))
 
     def point(self, kind, corner, size, vds, **bias):
         vds = min(max(vds, VDS_MIN_V), VDS_MAX_V)
@@ -193,9 +183,9 @@ class Judge:
         return self._fitted[key]
 
     def resistor(self, size, corner):
-        section = RESISTOR_SECTION[corner]
+        section, temperature = self.corners[corner].res, self.corners[corner].temp
         try:
-            one = self.rppd.resistance(size["w"], size["l"], section, TEMPERATURE[corner])
+            one = self.rppd.resistance(size["w"], size["l"], section, temperature)
         except ValueError as error:
             raise SizingModelError(f"rppd {size['w']:g}/{size['l']:g} at {corner}: {error}")
         return size["segments"] * one
@@ -214,7 +204,7 @@ class Judge:
 
     def first_stage(self, sizes, corner, level, clock=None):
         """Source voltage and current of the pair just after the rising edge, fa and fb at the supply."""
-        vdd = SUPPLY[corner]
+        vdd = self.corners[corner].vdd
         clock = vdd if clock is None else clock
         tail, pair = sizes["t1"], sizes["m1"]
 
@@ -265,8 +255,8 @@ class Judge:
 
     def _corner(self, sizes, corner, figures):
         calibration = self.calibration
-        vdd = SUPPLY[corner]
-        kelvin = TEMPERATURE[corner] + 273.15
+        vdd = self.corners[corner].vdd
+        kelvin = self.corners[corner].temp + 273.15
         parts = figures.parts.setdefault(corner, {})
 
         # first stage

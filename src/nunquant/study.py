@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nunquant import spice
+from nunquant import ladder, spice
 
 SIZING = "design/sizing.json"
 DECISION_LIMIT_NS = 0.8
@@ -95,21 +95,9 @@ def ladder_errors(resistance, ladder_current, vcm, taps=16, low=0.4, high=0.8):
     if resistance <= 0 or ladder_current <= 0:
         raise StudyError(f"network resistance {resistance!r} and ladder current {ladder_current!r} must be positive")
     segment = (high - low) / taps / ladder_current
-    count = taps - 1
-    conductance = np.zeros((count, count))
-    current = np.full(count, vcm / resistance)
-    for index in range(count):
-        conductance[index, index] = 2 / segment + 1 / resistance
-        if index:
-            conductance[index, index - 1] = -1 / segment
-        if index < count - 1:
-            conductance[index, index + 1] = -1 / segment
-    current[0] += low / segment
-    current[-1] += high / segment
     ideal = low + (high - low) / taps * np.arange(1, taps)
-    taps_error = np.linalg.solve(conductance, current) - ideal
-    thresholds = np.array([taps_error[k - 1] - taps_error[taps - k - 1] for k in range(1, taps)])
-    return taps_error, thresholds
+    taps_error = ladder.tap_voltages([segment] * taps, resistance, vcm, low, high) - ideal
+    return taps_error, ladder.threshold_errors(taps_error + ideal, low, high)
 
 
 @dataclass(frozen=True)
@@ -125,9 +113,10 @@ class Job:
         return "_".join(parts) + (f"_seed{self.seed}" if self.seed else "")
 
 
-def _grid(grid):
-    keys = list(grid)
-    return [tuple(zip(keys, values)) for values in product(*(grid[key] for key in keys))]
+def grid(choices):
+    """Every combination of the named choices, as tuples of (name, value) pairs."""
+    keys = list(choices)
+    return [tuple(zip(keys, values)) for values in product(*(choices[key] for key in keys))]
 
 
 @dataclass(frozen=True)
@@ -143,11 +132,11 @@ class Sampling:
 def jobs(candidate, sampling=Sampling()):
     """Every run that one candidate's row of the table needs."""
     found = {}
-    for corner, point in product(CORNERS, _grid(DECISION_GRID)):
+    for corner, point in product(CORNERS, grid(DECISION_GRID)):
         netlist = candidate.at(dict(point)["tap"])
         found[("decision", corner, point)] = Job("benches/comparator_decision.sp", netlist, corner, point)
         found[("loop_step", corner, point)] = Job("benches/comparator_loop_step.sp", netlist, corner, point)
-    for corner, point in product(CORNERS, _grid(THRESHOLD_GRID)):
+    for corner, point in product(CORNERS, grid(THRESHOLD_GRID)):
         found[("threshold", corner, point)] = Job("benches/comparator_offset.sp", candidate.at(dict(point)["tap"]),
                                                    corner, point + (("ladder", 0.6),))
     for corner, seed in product(("tt", "ss_cold"), sampling.seeds()):
@@ -223,9 +212,16 @@ def sigma(values):
     return statistics.stdev(values)
 
 
+def footprint(size, kind):
+    """Device footprint in um2 before the layout factor, from a sizing entry (w, l in um, ng or segments)."""
+    if kind == "rppd":
+        return size["segments"] * size["w"] * (size["l"] + HEAD_UM)
+    return size["w"] * (size["l"] + DIFFUSION_UM * (size["ng"] + 1) / size["ng"])
+
+
 def area(netlist_text):
     """Estimated cell area in um2: device footprints times the layout factor."""
-    footprint = 0.0
+    total = 0.0
     count = 0
     for line in netlist_text.splitlines():
         words = line.split()
@@ -233,17 +229,15 @@ def area(netlist_text):
             continue
         values = dict(word.split("=", 1) for word in words if "=" in word)
         if "sg13_lv_nmos" in words or "sg13_lv_pmos" in words:
-            width = _micro(values["w"])
-            length = _micro(values["l"])
-            fingers = int(values.get("ng", 1))
-            footprint += width * (length + DIFFUSION_UM * (fingers + 1) / fingers)
+            total += footprint({"w": _micro(values["w"]), "l": _micro(values["l"]), "ng": int(values.get("ng", 1))},
+                               "mos")
             count += 1
         elif "rppd" in words:
-            footprint += _micro(values["w"]) * (_micro(values["l"]) + HEAD_UM)
+            total += footprint({"w": _micro(values["w"]), "l": _micro(values["l"]), "segments": 1}, "rppd")
             count += 1
     if not count:
         raise StudyError("the netlist has no devices of the kit")
-    return LAYOUT_FACTOR * footprint
+    return LAYOUT_FACTOR * total
 
 
 def _micro(value):
