@@ -1,8 +1,9 @@
 export PDK := ihp-sg13g2
 PYTHON := .venv/bin/python
-CELLS := comparator comparator_averaging
+CELLS := comparator comparator_averaging ladder clock_buffer
+BLOCKS := quantizer
 
-.PHONY: all venv loop budget devices size schematics netlists layouts signoff test pending study ladder clean
+.PHONY: all venv loop budget devices size schematics netlists layouts signoff test pending study ladder quantizer clean
 
 # the sizing step rewrites design/sizing.json, so the views and sign-off follow it in a second pass
 all: loop netlists budget devices size
@@ -36,6 +37,10 @@ doc/sizing.md design/size/trials.csv design/size/verified.csv &: design/devices/
 ladder: netlists
 	$(PYTHON) -m nunquant ladder
 
+# the quantizer's benches outside CI: corners, staircase, crossings, undistorted ladder and the comparator-8 fault
+quantizer: netlists
+	$(PYTHON) -m nunquant quantizer
+
 venv: .venv/.done
 
 # every package at the version that constraints.txt pins
@@ -44,14 +49,17 @@ venv: .venv/.done
 	.venv/bin/pip install -q -c constraints.txt -e '.[test]'
 	touch $@
 
-# committed schematics are regenerated from the sizing file
+# committed schematics are regenerated from the sizing file, a block with the cells drawn apart for it
 schematics: venv
-	$(PYTHON) -m nunquant draw $(CELLS)
+	$(PYTHON) -m nunquant draw $(CELLS) $(BLOCKS)
 
-netlists: schematics $(CELLS:%=build/netlist/%.spice)
+netlists: schematics $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: design/xschem/%.sch
 	$(PYTHON) -m nunquant.netlist $< build/netlist
+
+# a block's netlist holds its cells, so it follows their schematics
+$(BLOCKS:%=build/netlist/%.spice): $(CELLS:%=design/xschem/%.sch)
 
 layouts: venv build/gds/comparator.gds
 

@@ -90,8 +90,8 @@ The four cases below came from a reading of the plan and the specification. Each
    * - R2-1
      - The a path moves the quantizer input right after the rising edge while the comparators decide. A comparator clocked late behind the quantizer's clock buffer can see its input reverse before it has decided.
      - The comparator's input hold time is measured, and the S/H output's minimum delay after the rising edge must exceed the quantizer's clock-buffer delay plus that hold time. The clock_to_code bench reverses the input by full scale at the S/H's minimum delay after the edge.
-     - benches/comparator_hold.sp (schematic: under 4 ps at tt, ss_cold and ff_hot, taps 1, 8 and 15); benches/comparator_averaging_hold.sp in the budget step, which sets the least S/H delay (budget document, Delay of the S/H output); the quantizer and S/H parts are not built.
-     - Comparator part measured, and the budget line built. comparator_averaging holds its input for up to 0.184 ns (ss_cold), so with 0.1 ns of clock buffer the S/H output may not move by half an LSB within 0.284 ns of the rising edge. Quantizer and S/H not built yet, listed.
+     - benches/comparator_hold.sp (schematic: under 4 ps at tt, ss_cold and ff_hot, taps 1, 8 and 15); benches/comparator_averaging_hold.sp in the budget step, which sets the least S/H delay (budget document, Delay of the S/H output); benches/quantizer_delay.sp, whose cycles 10 and 11 reverse the input by full scale 0.284 ns after the edge at threshold 8 in both directions, in clock_to_code at every corner; ``nunquant quantizer``, which also runs the reversal earlier at ss_cold (quantizer document, Hold after the edge). The S/H part is not built.
+     - Quantizer part met on its schematic at every corner and crossing. The buffer's slower edge made the quantizer hold longer than the budget's sum, and its first sizing lost both reversal cycles at ss_cold, so the buffer was widened. The quantizer now keeps its code for a reversal from 0.28 ns at ss_cold and loses it at 0.27 ns, which leaves the layout's clock wiring under 14 ps. S/H not built yet, listed.
    * - R2-2
      - sh_settling compares the S/H output with what the same circuit holds after a long track, so a stuck or clipped output passes it.
      - sh_step also fits the long-track outputs at five levels from -FS to +FS to a line, within 25 mV and with a gain in a budgeted range, at every corner and at vcm 0.57, 0.6 and 0.63 V, and fails otherwise.
@@ -200,7 +200,7 @@ The five findings below were raised against the rewritten comparator paragraphs 
 Review of the current shares
 ----------------------------
 
-The five findings below were raised against the current and area shares, the averaging comparator and the short form of quantizer_static after the second redesign round. The sizing step answers CR6, CR7 and CR10, and the quantizer's issue takes CR8 and CR9.
+The five findings below were raised against the current and area shares, the averaging comparator and the short form of quantizer_static after the second redesign round. The sizing step answers CR6, CR7 and CR10, and the quantizer's schematic CR8 and CR9.
 
 .. list-table::
    :header-rows: 1
@@ -216,8 +216,8 @@ The five findings below were raised against the current and area shares, the ave
      - serious
      - Each tap sources (tap_j - vcm) / R into its two networks, so an undistorted 0.5 mA ladder puts threshold 1 5.56 mV off and takes the overdrive of clock_to_code at d1 and d15.
      - The ladder is pre-distorted for the networks' static current, and every threshold stays within 3 mV of (k - 8) x 50 mV for the comparator and the ladder together.
-     - ``nunquant size`` writes the pre-distorted ladder into design/sizing.json and ``nunquant ladder`` runs it with fifteen comparator_averaging cells at tt, ss_cold and ff_hot and vcm 0.57, 0.6 and 0.63 V (sizing document, Chosen sizing or Outcome); tests/test_ladder.py holds a pre-distorted ladder within 3 mV in ngspice and keeps the undistorted 0.5 mA ladder (tests/cases/ladder_undistorted.spice) as a listed miss; quantizer_static and clock_to_code when the quantizer is built.
-     - Met on the ladder's DC run: every threshold within 0.1 mV at tt, ss_cold and ff_hot and every vcm (sizing document, Ladder). The quantizer is not built.
+     - ``nunquant size`` writes the pre-distorted ladder into design/sizing.json and ``nunquant ladder`` runs it with fifteen comparator_averaging cells at tt, ss_cold and ff_hot and vcm 0.57, 0.6 and 0.63 V (sizing document, Chosen sizing or Outcome); tests/test_ladder.py holds a pre-distorted ladder within 3 mV in ngspice and keeps the undistorted 0.5 mA ladder (tests/cases/ladder_undistorted.spice) as a listed miss; the own row threshold_dc on quantizer_static's dc figures at every corner and vcm; clock_to_code at thresholds 1 and 15; ``nunquant quantizer`` runs the undistorted ladder through quantizer_delay at ss_cold and the full staircase through every threshold at tt (quantizer document).
+     - The ladder's dc error is met on the quantizer's schematic, within 0.10 mV at every corner and vcm, and the undistorted ladder loses thresholds 1 and 15 in clock_to_code at ss_cold as expected. The full staircase finds the comparators and the ladder together up to 5.5 mV off at tt, because the comparators' kickback moves the taps with the code (quantizer document, Kickback into the ladder). That part of the rule is open, listed (nunquant:quantizer:kickback_threshold), and a listed miss in tests/test_quantizer.py.
    * - CR7
      - serious
      - Fifteen comparator_averaging cells at 152 uA draw 2.28 mA at ff_hot before the ladder, and the networks pass a further 54 uA to 89 uA from vrefp, against the 2.0 mA first line.
@@ -228,14 +228,14 @@ The five findings below were raised against the current and area shares, the ave
      - serious
      - A short form that reads a and b inside each comparator voids every threshold_error run under a layout fault.
      - The short form reads only the quantizer's ports and the taps labelled in its top cell.
-     - quantizer_static and the faults comparator8_half_width and ladder_taps_shorted.
-     - Waiting for the quantizer.
+     - benches/quantizer_static.sp reads the ports, the outputs d1 to d15 and the taps, which the quantizer's layout is to label in its top cell; the fault comparator8_half_width in signoff/backend.toml, caught by signoff's faults check on the schematic; ``nunquant quantizer`` runs the patched copy (quantizer document, Comparator-8 fault); ladder_taps_shorted and the control patch of an unconnected shape wait for the layout.
+     - comparator8_half_width is caught on the schematic: on the patched copy the bench prints 14 of 15 figures and reports comparator 8 deciding below threshold 8 with the input 0.25 LSB above it. The layout faults are not built yet, listed.
    * - CR9
      - serious
      - Faults that rerun the short form at every corner and vcm double its time.
      - The clocked cycles run at vcm 0.6 V only, the DC part at all three.
-     - CI's printed times.
-     - Waiting for the quantizer.
+     - CI's printed times; the bench's own words at each vcm.
+     - Built. On the schematic a clocked run of quantizer_static takes about 2.5 minutes of one core and each dc run about 2 s, so the short form costs under 3 minutes a corner. The comparator-8 fault reruns threshold_error in 133 s on 8 cores. The extracted quantizer is not built yet.
    * - CR10
      - serious
      - comparator_averaging decides slowest at ss_hot, which CI never ran, and the layout adds about 0.1 ns.

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from nunquant import benches, budget, devices, draw, headroom, ladder, loop_step, mismatch, sim, size, study
+from nunquant import benches, budget, devices, draw, headroom, ladder, loop_step, mismatch, quantizer, sim, size, study
 
 COMMANDS = {
     "benches": (benches.main, "write the decks of the other comparator cells from the comparator's decks"),
@@ -12,6 +12,7 @@ COMMANDS = {
     "ladder": (ladder.main, "tap voltages and thresholds of the rppd ladder in design/sizing.json, by hand and in ngspice"),
     "loop": (loop_step.main, "loop coefficients by impulse-response matching and the behavioural study"),
     "offset-budget": (mismatch.main, "input-referred offset of each comparator device's threshold mismatch"),
+    "quantizer": (quantizer.main, "the quantizer's benches outside sign-off: corners, staircase, crossings, fault"),
     "size": (size.main, "comparator_averaging and its ladder for least area over the equation model, verified in ngspice"),
     "sim": (sim.main, "run a bench deck on the schematic netlists at the specification's corners"),
     "study": (study.main, "the comparator candidates of the redesign through one set of benches"),

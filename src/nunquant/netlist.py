@@ -43,7 +43,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     name = Path(args.schematic).stem
     try:
-        written = xschem(args.schematic, args.out_dir, f"{name}.spice")
+        # a block finds the symbols of its cells beside its own schematic
+        written = xschem(args.schematic, args.out_dir, f"{name}.spice", library=Path(args.schematic).parent)
     except NetlistError as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 2

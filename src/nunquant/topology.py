@@ -130,3 +130,44 @@ COMPARATOR_AVERAGING = (
     _n("kq", "q", "on", "vss", "logic"),
     _n("kqb", "qb", "op", "vss", "logic"),
 )
+
+TAPS = tuple(f"tap{index}" for index in range(1, 16))
+
+LADDER_PORTS = ("vrefp", "vrefn", *TAPS, "vss")
+
+# r1 sits at vrefn, so tap k lies k segments above it
+LADDER = tuple(_rppd(f"r{index}", node, above, "ladder")
+               for index, (node, above) in enumerate(zip(("vrefn", *TAPS), (*TAPS, "vrefp")), 1))
+
+CLOCK_BUFFER_PORTS = ("vdd", "vss", "clk", "clkbuf")
+
+CLOCK_BUFFER = (
+    _p("p1", "clkn", "clk", "vdd", "buffer"),
+    _n("n1", "clkn", "clk", "vss", "buffer"),
+    _p("p2", "clkbuf", "clkn", "vdd", "driver"),
+    _n("n2", "clkbuf", "clkn", "vss", "driver"),
+)
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    nets: tuple
+
+
+COMPARATORS = 15
+
+QUANTIZER_PORTS = ("vdd", "vss", "vip", "vin", "vrefp", "vrefn", "clk", *(f"d{k}" for k in range(1, COMPARATORS + 1)))
+
+
+def quantizer(comparator_cells=None):
+    """The quantizer's instances; comparator_cells maps k to a cell other than comparator_averaging."""
+    cells = comparator_cells or {}
+    instances = [Instance("xladder", "ladder", LADDER_PORTS),
+                 Instance("xclock", "clock_buffer", ("vdd", "vss", "clk", "clkbuf"))]
+    for k in range(1, COMPARATORS + 1):
+        # comparator k compares with tap k above tap 16 - k; qb stays inside
+        nets = ("vdd", "vss", "vip", "vin", f"tap{k}", f"tap{16 - k}", "clkbuf", f"d{k}", f"qb{k}")
+        instances.append(Instance(f"x{k}", cells.get(k, "comparator_averaging"), nets))
+    return tuple(instances)

@@ -24,7 +24,8 @@ The machine's `signoff` command is a tool that this project needs; it is not par
 | `nunquant devices` | characterises sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim with ngspice into the tables under design/devices/, fits the equation model (design/devices/model.toml), checks it against ngspice and against the comparator's benches, and writes doc/devices.md and doc/predicted_measured.md, in about 10 one-core minutes; `--refit` fits the committed tables again without a sweep |
 | `nunquant size` | sizes comparator_averaging and the pre-distorted ladder for least area with optuna (fixed seed and trial count) over the equation model, calibrated by ngspice runs of the calibration sizings; runs the best five trials through the rows' benches in ngspice and writes design/sizing.json only for a trial that meets every row there; writes design/size/ and doc/sizing.md with its plot; `--storage URL` shares the study between machines, `--calibrate` runs the calibration sizings again, `--verify 0` searches the model only and writes nothing; about 13 one-core minutes of search and 58 of verification, 26 minutes on 7 workers |
 | `nunquant ladder` | the ladder of design/sizing.json by hand and in ngspice (`.op` with fifteen comparator_averaging cells on its taps) at tt, ss_cold and ff_hot and vcm 0.57, 0.6 and 0.63 V |
-| `nunquant draw` | writes the xschem schematic and symbol of each drawn cell from design/sizing.json; bad sizing input is refused before anything is written |
+| `nunquant draw` | writes the xschem schematic and symbol of each drawn cell from design/sizing.json: the two comparators, the ladder, the clock buffer and the quantizer, with a cell of its own for each comparator that the quantizer's variants size apart; bad sizing input is refused before anything is written |
+| `nunquant quantizer` | runs the quantizer's benches outside sign-off on its schematic netlist: the static, delay and power benches at tt, ss_cold and ff_hot, the clock buffer at those and ss_hot, the full staircase through every threshold at tt, quantizer_delay at the crossings, the undistorted 0.5 mA ladder, the comparator-8 fault on a patched copy, the reversal at ss_cold at earlier delays and two study variants of the ladder; writes design/quantizer/runs.csv and doc/quantizer.md; outside CI, about 65 one-core minutes, 12 minutes on 6 workers |
 | `nunquant sim DECK` | runs a bench deck on the schematic netlist (or `--netlist`) at the specification's corners or those of `--corners-file`, for every combination of `--param` values |
 | `nunquant headroom` | Vds above Vdsat of each static current source in the comparator's signal path at taps 1, 8 and 15, input common modes 0.57 to 0.63 V and every corner; a margin under 100 mV fails |
 | `nunquant study [CANDIDATE ...]` | runs the comparator candidates of the redesign (tests/cases/) through the decision, loop-step, held-threshold, mismatch and power benches and prints the table of the comparator document; outside CI, about 4 minutes a candidate on 7 cores |
@@ -54,7 +55,7 @@ Keep the first line of constraints.txt, replace the rest with /tmp/pins, then ru
 | folder | contents |
 |---|---|
 | src/nunquant/ | the package: loop coefficients (loop), behavioural model (modulator), the loop step (loop_step), topology, draw (xschem views), layout generators, ngspice runner |
-| design/ | design/sizing.json, the generated loop coefficients (design/loop.toml) and budgets (design/budget.toml), the device tables and fitted model under design/devices/, the sizing step's calibration, trials and verified figures under design/size/, and the generated xschem schematics and symbols |
+| design/ | design/sizing.json, the generated loop coefficients (design/loop.toml) and budgets (design/budget.toml), the device tables and fitted model under design/devices/, the sizing step's calibration, trials and verified figures under design/size/, the quantizer's runs outside sign-off under design/quantizer/, and the generated xschem schematics and symbols |
 | benches/ | ngspice decks of the specification rows |
 | signoff/ | backend.toml, the copied limits file and pending |
 | doc/ | cell documents and the design review table |
