@@ -237,7 +237,7 @@ def render_quantizer(sizing_path, out_dir):
     """The quantizer and a cell for each comparator that the sizing draws apart."""
     variants = load_variants(sizing_path)
     written = []
-    devices, ports = CELLS["comparator_averaging"]
+    _, ports = CELLS["comparator_averaging"]
     for k, sizes in variants.items():
         placed = schematic_devices("comparator_averaging", sizes)
         written += write_views(variant_name("comparator_averaging", k), ports, out_dir, devices=placed)

@@ -244,12 +244,10 @@ def load(path=SIZING):
     """The ladder entry of a sizing file, its segments in order from vrefn."""
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise LadderError(f"{path}: no sizing file")
-    except json.JSONDecodeError as error:
-        raise LadderError(f"{path}: not JSON ({error})")
-    entry = data.get("ladder") if isinstance(data, dict) else None
+        data = draw.read_sizing(path)
+    except draw.SizingError as error:
+        raise LadderError(str(error))
+    entry = data.get("ladder")
     if not isinstance(entry, dict):
         raise LadderError(f"{path}: no ladder entry")
     if not isinstance(entry.get("method"), str):

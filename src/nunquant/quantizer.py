@@ -1,5 +1,4 @@
-"""The quantizer's runs outside sign-off: the rows' benches at the corners, the full staircase, the crossings,
-the undistorted ladder and the comparator-8 fault, written into the quantizer document."""
+"""The quantizer's benches outside sign-off, written into the quantizer document."""
 
 import argparse
 import csv
@@ -9,7 +8,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -34,7 +32,6 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 BUFFER_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 VCMS = (0.57, 0.6, 0.63)
 POWER_VCM = 0.57
-LSB_MV = 50.0
 UNDISTORTED_A = 0.5e-3
 TAP_CAPACITOR_F = 1e-12
 # reversals of the input after the edge, in ns, around the budget's least S/H delay
@@ -189,20 +186,26 @@ def execute(jobs, work, workers):
         return {result.job.name: result for result in pool.map(one, jobs)}
 
 
+LADDER_BLOCK = re.compile(r"^(\.subckt ladder [^\n]*\n)(.*?)(^\.ends\b[^\n]*\n)", re.MULTILINE | re.DOTALL)
+
+
+def ladder_block(quantizer_text):
+    found = list(LADDER_BLOCK.finditer(quantizer_text))
+    if len(found) != 1:
+        raise QuantizerError("the quantizer netlist holds no single ladder subcircuit")
+    return found[0]
+
+
 def undistorted_netlist(quantizer_text, rppd_model, current_a=UNDISTORTED_A):
     """The quantizer with its ladder replaced by equal segments for current_a, without pre-distortion."""
-    pattern = re.compile(r"^\.subckt ladder .*?^\.ends\b[^\n]*\n", re.MULTILINE | re.DOTALL)
-    if len(pattern.findall(quantizer_text)) != 1:
-        raise QuantizerError("the quantizer netlist holds no single ladder subcircuit")
-    return pattern.sub(lambda _: ladder.undistorted(current_a, rppd_model), quantizer_text)
+    ladder_block(quantizer_text)
+    return LADDER_BLOCK.sub(lambda _: ladder.undistorted(current_a, rppd_model), quantizer_text)
 
 
 def ladder_replaced(quantizer_text, body):
     """The quantizer with the ladder subcircuit's devices replaced by body, its ports kept."""
-    pattern = re.compile(r"^(\.subckt ladder [^\n]*\n).*?(^\.ends\b[^\n]*\n)", re.MULTILINE | re.DOTALL)
-    if len(pattern.findall(quantizer_text)) != 1:
-        raise QuantizerError("the quantizer netlist holds no single ladder subcircuit")
-    return pattern.sub(lambda match: match.group(1) + body + match.group(2), quantizer_text)
+    ladder_block(quantizer_text)
+    return LADDER_BLOCK.sub(lambda match: match.group(1) + body + match.group(3), quantizer_text)
 
 
 def ideal_taps_netlist(quantizer_text):
@@ -214,12 +217,8 @@ def ideal_taps_netlist(quantizer_text):
 
 def tap_capacitors_netlist(quantizer_text, farads=TAP_CAPACITOR_F):
     """A study variant: the ladder with an ideal capacitor from every tap to vss."""
-    pattern = re.compile(r"^(\.subckt ladder [^\n]*\n)(.*?)(^\.ends\b[^\n]*\n)", re.MULTILINE | re.DOTALL)
-    match = pattern.search(quantizer_text)
-    if not match:
-        raise QuantizerError("the quantizer netlist holds no ladder subcircuit")
     capacitors = "".join(f"ctap{k} tap{k} vss {farads:g}\n" for k in range(1, ladder.SEGMENTS))
-    return ladder_replaced(quantizer_text, match.group(2) + capacitors)
+    return ladder_replaced(quantizer_text, ladder_block(quantizer_text).group(2) + capacitors)
 
 
 def patched_netlist(patch, work, sizing=SIZING):

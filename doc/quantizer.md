@@ -3,7 +3,7 @@
 
 The quantizer is a 4-bit flash converter. An rppd ladder of 16 segments divides vrefp to vrefn into 15 taps, and fifteen comparator_averaging cells compare the input with them. Comparator k takes refp = tap k and refn = tap 16 - k, so its threshold is (k - 8) x 50 mV of vip - vin, and d_k is high above it. A clock buffer of two inverters drives the clock inputs of all fifteen comparators from clk. The comparators sample at the rising edge of clkbuf, decide while it is high and hold their code in their SR latches while it is low.
 
-The ladder's segments are pre-distorted for the static current that the averaging networks draw from the taps (sizing document, Ladder). That current depends only on the input common mode, and both halves of the ladder see it alike, so the thresholds keep the pre-distortion at every common mode and resistor corner. The fifteen taps are labelled in the quantizer's top cell, so that a bench can read them under a layout fault.
+The ladder's segments are pre-distorted for the static current that the averaging networks draw from the taps (sizing document, Ladder). That current depends only on the input common mode, and both halves of the ladder see it alike, so the thresholds keep the pre-distortion at every common mode and resistor corner. The fifteen taps are nets of the quantizer's top cell (tap1 to tap15), which its layout is to label, so that a bench can read them under a layout fault.
 
 The schematics are drawn by `nunquant draw` from design/sizing.json: ladder, clock_buffer and quantizer. A comparator that the sizing file lists under the quantizer's variants is drawn as a cell of its own (comparator_averaging_K), which is how the comparator-8 fault enters.
 
