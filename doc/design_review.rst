@@ -217,7 +217,7 @@ The five findings below were raised against the current and area shares, the ave
      - Each tap sources (tap_j - vcm) / R into its two networks, so an undistorted 0.5 mA ladder puts threshold 1 5.56 mV off and takes the overdrive of clock_to_code at d1 and d15.
      - The ladder is pre-distorted for the networks' static current, and every threshold stays within 3 mV of (k - 8) x 50 mV for the comparator and the ladder together.
      - ``nunquant size`` writes the pre-distorted ladder into design/sizing.json and ``nunquant ladder`` runs it with fifteen comparator_averaging cells at tt, ss_cold and ff_hot and vcm 0.57, 0.6 and 0.63 V (sizing document, Chosen sizing or Outcome); tests/test_ladder.py holds a pre-distorted ladder within 3 mV in ngspice and keeps the undistorted 0.5 mA ladder (tests/cases/ladder_undistorted.spice) as a listed miss; the own row threshold_dc on quantizer_static's dc figures at every corner and vcm; clock_to_code at thresholds 1 and 15; ``nunquant quantizer`` runs the undistorted ladder through quantizer_delay at ss_cold and the full staircase through every threshold at tt (quantizer document).
-     - The ladder's dc error is met on the quantizer's schematic, within 0.10 mV at every corner and vcm, and the undistorted ladder loses thresholds 1 and 15 in clock_to_code at ss_cold as expected. The full staircase finds the comparators and the ladder together up to 5.5 mV off at tt, because the comparators' kickback moves the taps with the code (quantizer document, Kickback into the ladder). That part of the rule is open, listed (nunquant:quantizer:kickback_threshold), and a listed miss in tests/test_quantizer.py.
+     - The ladder's dc error is met on the quantizer's schematic, within 0.10 mV at every corner and vcm, and the undistorted ladder loses thresholds 1 and 15 in clock_to_code at ss_cold as expected. The full staircase finds the comparators and the ladder together up to 5.5 mV off at tt, because the comparators' kickback moves the taps with the code (quantizer document, Kickback into the ladder). A 300 uA ladder brings the worst taps within 3 mV, at 225 uA more than the first line has. That part of the rule is open, listed (nunquant:quantizer:kickback_threshold), and a listed miss in tests/test_quantizer.py.
    * - CR7
      - serious
      - Fifteen comparator_averaging cells at 152 uA draw 2.28 mA at ff_hot before the ladder, and the networks pass a further 54 uA to 89 uA from vrefp, against the 2.0 mA first line.

@@ -299,3 +299,21 @@ def test_the_committed_runs_hold_every_bench_of_the_command():
     assert {f"static_{corner}_vcm{vcm:g}" for corner in quantizer.CORNERS for vcm in quantizer.VCMS} <= names
     assert {f"staircase_tt_tap{k}" for k in range(1, 16)} <= names
     assert "fault_static_tt_vcm0.6" in names
+
+
+def test_a_stronger_ladder_is_pre_distorted_for_its_own_current(quantizer_netlist):
+    rppd = devices.load().rppd
+    network = ladder.resistor_ohms(draw.load_sizing("design/sizing.json", "comparator_averaging")["refna"], rppd)
+    text = quantizer.stronger_ladder_netlist(quantizer_netlist, network, 2, rppd)
+    _, lines = subcircuit(text, "ladder")
+    sizes = []
+    for fields in lines:
+        values = dict(field.split("=") for field in fields[5:])
+        assert values["m"] == "2"
+        sizes.append({"w": float(values["w"]) * 1e6, "l": float(values["l"]) * 1e6, "segments": 1, "m": 2})
+    drawn = [ladder.resistor_ohms(size, rppd) for size in sizes]
+    wanted = ladder.predistort(network, 2 * ladder.load().current_ua * 1e-6)
+    assert np.allclose(drawn, wanted, rtol=0.01)
+    # the networks' share of the current falls with a stronger ladder, so its pre-distortion is milder than halved
+    design = sum(ladder.resistor_ohms(size, rppd) for size in ladder.load().segments)
+    assert 0.5 * design < sum(drawn) < 0.6 * design

@@ -37,6 +37,9 @@ TAP_CAPACITOR_F = 1e-12
 # reversals of the input after the edge, in ns, around the budget's least S/H delay
 REVERSALS_NS = (0.25, 0.26, 0.27, 0.28)
 KICKBACK_TAP = 4
+# the worst taps of the kickback, above and below the middle
+KICKBACK_TAPS = (4, 11)
+STRONGER_LADDERS = (2, 4)
 # the bench's clk edge, 10 % to 90 % of its 50 ps ramp
 CLOCK_RISE_S = 40e-12
 # 10 % to 90 % of a single-pole output over its 50 % delay, 2.2 RC over 0.69 RC
@@ -221,6 +224,21 @@ def tap_capacitors_netlist(quantizer_text, farads=TAP_CAPACITOR_F):
     return ladder_replaced(quantizer_text, ladder_block(quantizer_text).group(2) + capacitors)
 
 
+def stronger_ladder_netlist(quantizer_text, network_ohms, parallel, rppd_model, sizing=SIZING):
+    """A study variant: the ladder at parallel times the drawn current, pre-distorted for it, each segment drawn
+    as parallel rppd of parallel times its resistance at the drawn width."""
+    drawn = ladder.load(sizing)
+    ohms = ladder.predistort(network_ohms, parallel * drawn.current_ua * 1e-6)
+    try:
+        sizes = ladder.segment_sizes([parallel * value for value in ohms], rppd_model, drawn.segments[0]["w"])
+    except ladder.LadderError as error:
+        raise QuantizerError(f"a ladder of {parallel} times the drawn current: {error}")
+    block = ladder.netlist([dict(size, m=parallel) for size in sizes],
+                           origin=f"nunquant.quantizer.stronger_ladder_netlist: {parallel} x {drawn.current_ua:g} uA")
+    ladder_block(quantizer_text)
+    return LADDER_BLOCK.sub(lambda _: block, quantizer_text)
+
+
 def patched_netlist(patch, work, sizing=SIZING):
     """The quantizer drawn from a copy of the sizing file with the fault's patch applied."""
     work = Path(work)
@@ -273,6 +291,10 @@ def plan(corners, crossing_corners, netlists):
                     {"tap": KICKBACK_TAP}))
     jobs.append(Job(f"tap_capacitors_staircase_tt_tap{KICKBACK_TAP}", STAIRCASE, (capacitors,), corners["tt"],
                     {"tap": KICKBACK_TAP}))
+    for parallel in STRONGER_LADDERS:
+        for k in KICKBACK_TAPS:
+            jobs.append(Job(f"ladder_x{parallel}_staircase_tt_tap{k}", STAIRCASE, (netlists[f"ladder_x{parallel}"],),
+                            corners["tt"], {"tap": k}))
     return jobs
 
 
@@ -348,12 +370,18 @@ def main(argv=None):
         capacitors.write_text(tap_capacitors_netlist(NETLIST.read_text()))
         crossing_corners = list(spice.corners(mos.CROSSINGS))
         corners = mos.corner_set((*spice.corners(), *crossing_corners))
-        jobs = plan(corners, crossing_corners, {"design": NETLIST, "undistorted": undistorted, "fault": faulty,
-                                                "ideal_taps": ideal, "tap_capacitors": capacitors})
+        variants = {"design": NETLIST, "undistorted": undistorted, "fault": faulty, "ideal_taps": ideal,
+                    "tap_capacitors": capacitors}
+        network = ladder.resistor_ohms(draw.load_sizing(SIZING, "comparator_averaging")["refna"], model.rppd)
+        for parallel in STRONGER_LADDERS:
+            variants[f"ladder_x{parallel}"] = work / f"ladder_x{parallel}.spice"
+            variants[f"ladder_x{parallel}"].write_text(
+                stronger_ladder_netlist(NETLIST.read_text(), network, parallel, model.rppd))
+        jobs = plan(corners, crossing_corners, variants)
         results = execute(jobs, work / "runs", args.jobs)
         context = summary(results, model, corners, crossing_corners)
     except (QuantizerError, draw.SizingError, devices.DevicesError, spice.SimulationError, mos.MosError,
-            OSError) as error:
+            ladder.LadderError, OSError) as error:
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 2
     RESULTS.parent.mkdir(parents=True, exist_ok=True)
@@ -449,7 +477,9 @@ def summary(results, model, corners, crossing_corners):
                 "ss_cold": stair(f"staircase_ss_cold_tap{KICKBACK_TAP}"),
                 "ideal_taps": stair(f"ideal_taps_staircase_tt_tap{KICKBACK_TAP}"),
                 "tap_capacitors": stair(f"tap_capacitors_staircase_tt_tap{KICKBACK_TAP}"),
-                "capacitor_pf": TAP_CAPACITOR_F * 1e12}
+                "capacitor_pf": TAP_CAPACITOR_F * 1e12, "current_ua": ladder.load(SIZING).current_ua,
+                "stronger": [{"parallel": parallel, "taps": [(k, stair(f"ladder_x{parallel}_staircase_tt_tap{k}"))
+                                                             for k in KICKBACK_TAPS]} for parallel in STRONGER_LADDERS]}
     return {"holds": holds, "kickback": kickback, "staircase_rms": staircase_rms, "times": times, "static": static, "delays": delays, "buffers": buffers, "power": power, "staircase": staircase,
             "undistorted": undistorted, "undistorted_delay": undistorted_delay,
             "fault_wrong": wrong_decisions(fault.log), "fault_failed": fault.failed,

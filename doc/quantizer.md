@@ -91,7 +91,16 @@ The staircase finds thresholds up to 5.5 mV away from (k - 8) x 50 mV at tt, whi
 | every tap held by an ideal source | -0.5 |
 | an ideal 1.0 pF capacitor from every tap to vss | -3.5 |
 
-Held taps remove the error, so it comes from the ladder's impedance. With capacitors on the taps the threshold moves the other way, which points to a second part, the mean of the kick that the comparators pump into the taps every cycle, which capacitors cannot remove. A lower ladder impedance costs current that the shares do not have, and a pair isolated from its network belongs to the comparator's own redesign.
+Held taps remove the error, so it comes from the ladder's impedance. With capacitors on the taps the threshold moves the other way, which points to a second part, the mean of the kick that the comparators pump into the taps every cycle, which capacitors cannot remove.
+
+The ladder's current is the other handle. A ladder of 2 or 4 times the drawn 75 uA, pre-distorted for its own current and drawn as that many segments in parallel, gives these thresholds at the worst taps at tt:
+
+| ladder current (uA) | tap 4 (mV) | tap 11 (mV) |
+|---|---|---|
+| 150 | 3.5 | -3.5 |
+| 300 | 1.5 | -2.5 |
+
+Every further 75 uA of ladder current adds as much to the first line of the current shares, which the quantizer already fills at ff_hot, and a pair isolated from its network belongs to the comparator's own redesign.
 
 ## Clock to code
 
@@ -152,11 +161,11 @@ Each run used one ngspice thread, with 6 runs at a time on the machine, so a run
 
 | bench | runs | mean (s) | longest (s) |
 |---|---|---|---|
-| quantizer_static, clocked at vcm 0.6 V | 3 | 160 | 171 |
-| quantizer_static, dc only | 6 | 3 | 3 |
-| quantizer_delay | 3 | 67 | 68 |
-| quantizer_power | 3 | 79 | 85 |
-| clock_buffer | 4 | 22 | 22 |
-| quantizer_staircase | 16 | 95 | 114 |
+| quantizer_static, clocked at vcm 0.6 V | 3 | 131 | 144 |
+| quantizer_static, dc only | 6 | 2 | 3 |
+| quantizer_delay | 3 | 53 | 54 |
+| quantizer_power | 3 | 66 | 69 |
+| clock_buffer | 4 | 16 | 17 |
+| quantizer_staircase | 16 | 92 | 100 |
 
-These figures come from one run of `nunquant quantizer` (53 ngspice runs, 65 one-core minutes, 11 minutes of wall time), which also writes design/quantizer/runs.csv.
+These figures come from one run of `nunquant quantizer` (57 ngspice runs, 63 one-core minutes, 11 minutes of wall time), which also writes design/quantizer/runs.csv.
