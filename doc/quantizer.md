@@ -26,7 +26,7 @@ The schematics are drawn by `nunquant draw` from design/sizing.json: ladder, clo
 | p2 | 56.0 | 0.13 | 8 |
 | n2 | 12.0 | 0.13 | 4 |
 
-The second stage's pmos is sized for the rising edge, which samples, so the falling edge is slower and lengthens the high phase. The buffer's delay is measured by benches/clock_buffer.sp with the clock inputs of fifteen comparator_averaging cells as its load. The hand figure adds, for each stage, the step delay C vdd / (2 I) and half its input's rise time in quadrature, with the device model's gate and drain capacitances at half supply and its current at full gate drive.
+The second stage's pmos is sized for the rising edge, which samples, so the falling edge is slower and lengthens the high phase. The buffer's delay is measured by benches/clock_buffer.sp with the clock inputs of fifteen comparator_averaging cells as its load. The hand figure adds, for each stage, the step delay C vdd / (2 I) and half its input's rise time in quadrature, with the device model's gate and drain capacitances at half supply and its current at full gate drive. The model is characterised up to 1.2 V of drain voltage, so ff_hot has no hand figure.
 
 | corner | rise (ns) | by hand (ns) | fall (ns) | current at 500 MHz (mA) |
 |---|---|---|---|---|
