@@ -91,7 +91,7 @@ The four cases below came from a reading of the plan and the specification. Each
      - The a path moves the quantizer input right after the rising edge while the comparators decide. A comparator clocked late behind the quantizer's clock buffer can see its input reverse before it has decided.
      - The comparator's input hold time is measured, and the S/H output's minimum delay after the rising edge must exceed the quantizer's clock-buffer delay plus that hold time. The clock_to_code bench reverses the input by full scale at the S/H's minimum delay after the edge.
      - benches/comparator_hold.sp (schematic: under 4 ps at tt, ss_cold and ff_hot, taps 1, 8 and 15); benches/comparator_averaging_hold.sp in the budget step, which sets the least S/H delay (budget document, Delay of the S/H output); benches/quantizer_delay.sp, whose cycles 10 and 11 reverse the input by full scale 0.284 ns after the edge at threshold 8 in both directions, in clock_to_code at every corner; ``nunquant quantizer``, which also runs the reversal earlier at ss_cold (quantizer document, Hold after the edge). The S/H part is not built.
-     - Quantizer part met on its schematic at every corner and crossing. The buffer's slower edge made the quantizer hold longer than the budget's sum, and its first sizing lost both reversal cycles at ss_cold, so the buffer was widened. The quantizer now keeps its code for a reversal from 0.28 ns at ss_cold and loses it at 0.27 ns, which leaves the layout's clock wiring under 14 ps. S/H not built yet, listed.
+     - Quantizer part met on its schematic at vcm 0.6 V at every corner and crossing, and failing at ss_cold at vcm 0.57 V, where both reversal cycles lose their code at 0.284 ns. S/H not built. Open, listed.
    * - R2-2
      - sh_settling compares the S/H output with what the same circuit holds after a long track, so a stuck or clipped output passes it.
      - sh_step also fits the long-track outputs at five levels from -FS to +FS to a line, within 25 mV and with a gain in a budgeted range, at every corner and at vcm 0.57, 0.6 and 0.63 V, and fails otherwise.

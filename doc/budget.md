@@ -31,7 +31,7 @@ The a path must have stepped the summing node by the falling edge. The DAC steps
 
 ### Delay of the S/H output
 
-The comparators take the quantizer input through the quantizer's clock buffer, so the S/H output must not move by half an LSB before the clock buffer's delay plus the comparator's input hold time. The hold time is the longest of 9 runs of benches/comparator_averaging_hold.sp (taps 1, 8 and 15 at every corner).
+The comparators take the quantizer input through the quantizer's clock buffer, so the S/H output must not move by half an LSB before the clock buffer's delay plus the comparator's input hold time. The hold time is the longest of 9 runs of benches/comparator_averaging_hold.sp (taps 1, 8 and 15 at every corner, input common mode 0.6 V).
 
 | corner | tap | input hold time (ns) | decision (ns) |
 |---|---|---|---|
@@ -45,7 +45,7 @@ The comparators take the quantizer input through the quantizer's clock buffer, s
 | ff_hot | 8 | 0.148 | 0.427 |
 | ff_hot | 15 | 0.148 | 0.427 |
 
-The S/H output's minimum delay after the rising edge must therefore exceed 0.100 ns + 0.184 ns = 0.284 ns. The S/H step measures its own delay.
+The S/H output's minimum delay after the rising edge must therefore exceed 0.100 ns + 0.184 ns = 0.284 ns. The S/H step measures its own delay. That sum does not hold at vcm 0.57 V, where the quantizer on its schematic loses both of its reversal cycles at 0.284 ns at ss_cold and fails case R2-1 (quantizer document, Hold after the edge).
 
 ### Recovery of the comparator
 

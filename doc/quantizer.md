@@ -26,7 +26,7 @@ The schematics are drawn by `nunquant draw` from design/sizing.json: ladder, clo
 | p2 | 56.0 | 0.13 | 8 |
 | n2 | 12.0 | 0.13 | 4 |
 
-The second stage's pmos is sized for the rising edge, which samples, so the falling edge is slower and lengthens the high phase. The buffer's delay is measured by benches/clock_buffer.sp with the clock inputs of fifteen comparator_averaging cells as its load. The hand figure adds, for each stage, the step delay C vdd / (2 I) and half its input's rise time in quadrature, with the device model's gate and drain capacitances at half supply and its current at full gate drive. The model is characterised up to 1.2 V of drain voltage, so ff_hot has no hand figure.
+The second stage's pmos is sized for the rising edge, which samples, so the falling edge is slower and lengthens the high phase. The buffer's delay is measured by benches/clock_buffer.sp with the clock inputs of fifteen comparator_averaging cells as its load and clk driven by an ideal source with a 50 ps edge. A slower edge at clk delays clkbuf further. The hand figure adds, for each stage, the step delay C vdd / (2 I) and half its input's rise time in quadrature, with the device model's gate and drain capacitances at half supply and its current at full gate drive. The model is characterised up to 1.2 V of drain voltage, so ff_hot has no hand figure.
 
 | corner | rise (ns) | by hand (ns) | fall (ns) | current at 500 MHz (mA) |
 |---|---|---|---|---|
@@ -104,7 +104,7 @@ Every further 75 uA of ladder current adds as much to the first line of the curr
 
 ## Clock to code
 
-benches/quantizer_delay.sp times rising clk to the last toggling output at half supply in eight cycles: 5 mV past threshold 1, 8 and 15 in both directions after a cycle 5 mV on the other side, and two cycles at threshold 8 whose input reverses by full scale 0.284 ns after the edge, the budget's least delay of the S/H output (second-review case R2-1). A cycle whose code is wrong at its end gives a failed measure.
+benches/quantizer_delay.sp, at vcm 0.6 V, times rising clk to the last toggling output at half supply in eight cycles: 5 mV past threshold 1, 8 and 15 in both directions after a cycle 5 mV on the other side, and two cycles at threshold 8 whose input reverses by full scale 0.284 ns after the edge, the budget's least delay of the S/H output (second-review case R2-1). A cycle whose code is wrong at its end gives a failed measure.
 
 | corner | slowest (ns) | fastest (ns) | cycles with the right code | reversal cycles (ns) |
 |---|---|---|---|---|
@@ -114,7 +114,7 @@ benches/quantizer_delay.sp times rising clk to the last toggling output at half 
 
 ### Hold after the edge
 
-The comparators take their input through the network and decide on the clock that the buffer delays, so the quantizer holds its sample for longer than a comparator does on an ideal clock edge. The budget adds the buffer's 0.1 ns to the comparator's 0.184 ns (budget document, Delay of the S/H output). In an earlier run of this command, the buffer's first sizing (pmos of 6 um and 40 um, nmos of 6 um and 12 um) met its 0.1 ns at ss_cold with 0.080 ns, but its slower edge kept the quantizer sampling until after 0.284 ns there, and both reversal cycles came out wrong. The first stage's nmos was widened to 8 um and the second stage's pmos to 56 um. The reversal cycles at ss_cold now run at these delays after the edge's start:
+The comparators take their input through the network and decide on the clock that the buffer delays, so the quantizer holds its sample for longer than a comparator does on an ideal clock edge. The budget adds the buffer's 0.1 ns to the comparator's 0.184 ns (budget document, Delay of the S/H output). In an earlier run of this command, the buffer's first sizing (pmos of 6 um and 40 um, nmos of 6 um and 12 um) met its 0.1 ns at ss_cold with 0.080 ns, but its slower edge kept the quantizer sampling until after 0.284 ns there, and both reversal cycles came out wrong. The first stage's nmos was widened to 8 um and the second stage's pmos to 56 um. The reversal cycles at ss_cold, at vcm 0.6 V and with clk driven by an ideal source with a 50 ps edge, now run at these delays after the edge's start:
 
 | reversal (ns) | reversal cycles with the right code |
 |---|---|
@@ -123,7 +123,9 @@ The comparators take their input through the network and decide on the clock tha
 | 0.270 | 0 of 2 |
 | 0.280 | 2 of 2 |
 
-The margin to 0.284 ns is the least of the reversal delays that keep both codes, and the layout's clock wiring spends part of it.
+At vcm 0.6 V the margin to 0.284 ns is the least of the reversal delays that keep both codes, and the layout's clock wiring spends part of it.
+
+At vcm 0.57 V both reversal cycles fail at ss_cold at 0.284 ns, each ending with d8 on the wrong side, while the six other cycles of the bench decide right (`nunquant sim benches/quantizer_delay.sp --netlist build/netlist/quantizer.spice --corner ss_cold --param vcm=0.57`, run apart from this command). The budget's 0.284 ns comes from the comparator's hold time at vcm 0.6 V, so it does not cover the quantizer's hold at every input common mode, and case R2-1 stays open.
 
 The undistorted 0.5 mA ladder at ss_cold (design review CR6): the run fails (1: d1 is on the wrong side at the end of the cycle; 2: no output toggles; 7: no output toggles; 8: d15 is on the wrong side at the end of the cycle), 4 of 8 cycles timed.
 
@@ -161,11 +163,11 @@ Each run used one ngspice thread, with 6 runs at a time on the machine, so a run
 
 | bench | runs | mean (s) | longest (s) |
 |---|---|---|---|
-| quantizer_static, clocked at vcm 0.6 V | 3 | 131 | 144 |
-| quantizer_static, dc only | 6 | 2 | 3 |
-| quantizer_delay | 3 | 53 | 54 |
-| quantizer_power | 3 | 66 | 69 |
-| clock_buffer | 4 | 16 | 17 |
-| quantizer_staircase | 16 | 92 | 100 |
+| quantizer_static, clocked at vcm 0.6 V | 3 | 132 | 147 |
+| quantizer_static, dc only | 6 | 3 | 3 |
+| quantizer_delay | 3 | 59 | 63 |
+| quantizer_power | 3 | 71 | 74 |
+| clock_buffer | 4 | 17 | 18 |
+| quantizer_staircase | 16 | 62 | 69 |
 
-These figures come from one run of `nunquant quantizer` (57 ngspice runs, 63 one-core minutes, 11 minutes of wall time), which also writes design/quantizer/runs.csv.
+These figures come from one run of `nunquant quantizer` (57 ngspice runs, 52 one-core minutes, 9 minutes of wall time), which also writes design/quantizer/runs.csv.
